@@ -1,0 +1,234 @@
+package require Tcl 8.6
+package provide lizbrow::measure 1.0
+
+namespace eval ::measure {
+    namespace export read_table column crossings threshold worst trim_search
+}
+
+proc ::measure::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# wrdata table with wr_singlescale and wr_vecnames
+
+proc ::measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "measure: $path holds no data"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} {
+        error "measure: $path has no header of vector names"
+    }
+    foreach name $names {
+        if {[is_number $name]} {
+            error "measure: $path has a number where its header belongs"
+        }
+        dict set table $name {}
+    }
+
+    set number 1
+    set last {}
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "measure: $path line $number has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![is_number $field]} {
+                error "measure: $path line $number has an unreadable field '$field'"
+            }
+            dict lappend table $name [expr {double($field)}]
+        }
+        set time [lindex $fields 0]
+        if {$last ne {} && $time < $last} {
+            error "measure: $path line $number goes back in time"
+        }
+        set last $time
+    }
+    return $table
+}
+
+proc ::measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no vector $name (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# sign changes of y - level, linearly interpolated
+
+proc ::measure::crossings {xs ys level} {
+    set found {}
+    set previous_x {}
+    foreach x $xs y $ys {
+        set d [expr {$y - $level}]
+        if {$previous_x ne {}} {
+            if {$previous_d < 0 && $d >= 0} {
+                lappend found [expr {$previous_x + ($x - $previous_x) * (-$previous_d) / ($d - $previous_d)}] rise
+            } elseif {$previous_d >= 0 && $d < 0} {
+                lappend found [expr {$previous_x + ($x - $previous_x) * $previous_d / ($previous_d - $d)}] fall
+            }
+        }
+        set previous_x $x
+        set previous_d $d
+    }
+    return $found
+}
+
+proc ::measure::interpolate {xs ys at} {
+    set previous_x {}
+    foreach x $xs y $ys {
+        if {$previous_x ne {} && $at >= $previous_x && $at <= $x} {
+            if {$x == $previous_x} {
+                return $y
+            }
+            return [expr {$previous_y + ($y - $previous_y) * ($at - $previous_x) / ($x - $previous_x)}]
+        }
+        set previous_x $x
+        set previous_y $y
+    }
+    error "measure: $at lies outside [lindex $xs 0] to [lindex $xs end]"
+}
+
+# rail level where the output crosses half the rail on the given edge
+#   edge fall: output falls while the rail falls (falling threshold)
+#   edge rise: output rises while the rail rises (rising threshold)
+# options: -from time (ignore earlier samples), -rail name, -output name, -time name
+
+proc ::measure::threshold {table edge args} {
+    set options [dict merge {-from -inf -time time -rail v(vdd) -output v(reset_n)} $args]
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not $edge"
+    }
+    set times [column $table [dict get $options -time]]
+    set rail [column $table [dict get $options -rail]]
+    set output [column $table [dict get $options -output]]
+
+    set from [dict get $options -from]
+    set xs {}
+    set margin {}
+    set levels {}
+    foreach t $times v $rail o $output {
+        if {$t >= $from} {
+            lappend xs $t
+            lappend margin [expr {$o - 0.5 * $v}]
+            lappend levels $v
+        }
+    }
+    if {[llength $xs] < 2} {
+        error "measure: no samples after $from"
+    }
+
+    set edges {}
+    foreach {t direction} [crossings $xs $margin 0.0] {
+        if {$direction eq $edge} {
+            lappend edges $t
+        }
+    }
+    if {[llength $edges] == 0} {
+        error "measure: the output never crosses half the rail on a $edge edge"
+    }
+    if {[llength $edges] > 1} {
+        error "measure: the output crosses half the rail [llength $edges] times on a $edge edge (chatter)"
+    }
+
+    set at [lindex $edges 0]
+    set level [interpolate $xs $levels $at]
+
+    # the rail must move the same way as the output edge
+    set before [interpolate $xs $levels [expr {max([lindex $xs 0], $at - 0.02 * ([lindex $xs end] - [lindex $xs 0]))}]]
+    set after [interpolate $xs $levels [expr {min([lindex $xs end], $at + 0.02 * ([lindex $xs end] - [lindex $xs 0]))}]]
+    if {$edge eq "fall" && !($after < $before)} {
+        error "measure: the output fell while the rail was not falling"
+    }
+    if {$edge eq "rise" && !($after > $before)} {
+        error "measure: the output rose while the rail was not rising"
+    }
+    return [list $level $at]
+}
+
+proc ::measure::worst {values mode} {
+    if {[llength $values] == 0} {
+        error "measure: no values to pick from"
+    }
+    foreach value $values {
+        if {![is_number $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    switch -- $mode {
+        min { return [tcl::mathfunc::min {*}$values] }
+        max { return [tcl::mathfunc::max {*}$values] }
+        default { error "measure: mode must be min or max, not $mode" }
+    }
+}
+
+# code whose falling threshold lies nearest the target
+#   read: command prefix called with a code, returns the falling threshold in V
+#   the threshold must rise with the code
+
+proc ::measure::trim_search {read target {low 0} {high 31}} {
+    set cache [dict create]
+    set get {{read cache code} {
+        upvar 1 $cache values
+        if {![dict exists $values $code]} {
+            set value [{*}$read $code]
+            if {![::measure::is_number $value]} {
+                error "measure: the read of code $code gave '$value'"
+            }
+            dict set values $code $value
+        }
+        return [dict get $values $code]
+    }}
+
+    set bottom [apply $get $read cache $low]
+    set top [apply $get $read cache $high]
+    if {!($top > $bottom)} {
+        error "measure: the threshold does not rise with the code ($bottom V at $low, $top V at $high)"
+    }
+
+    # smallest code at or above the target
+    if {$target <= $bottom} {
+        set code $low
+    } elseif {$target > $top} {
+        set code $high
+    } else {
+        set below $low
+        set above $high
+        while {$above - $below > 1} {
+            set middle [expr {($below + $above) / 2}]
+            if {[apply $get $read cache $middle] >= $target} {
+                set above $middle
+            } else {
+                set below $middle
+            }
+        }
+        set code $above
+        if {abs([apply $get $read cache $below] - $target) < abs([apply $get $read cache $above] - $target)} {
+            set code $below
+        }
+    }
+
+    set vfall [apply $get $read cache $code]
+    if {$code < $high} {
+        set step [expr {[apply $get $read cache [expr {$code + 1}]] - $vfall}]
+    } else {
+        set step [expr {$vfall - [apply $get $read cache [expr {$code - 1}]]}]
+    }
+    set previous {}
+    foreach known [lsort -integer [dict keys $cache]] {
+        if {$previous ne {} && [dict get $cache $known] < [dict get $cache $previous]} {
+            error "measure: the threshold falls from code $previous to code $known"
+        }
+        set previous $known
+    }
+    return [dict create code $code vfall $vfall error [expr {$vfall - $target}] step $step reads $cache]
+}

@@ -1,0 +1,24 @@
+source [file join [file dirname [info script]] fixture.tcl]
+
+set code [dict get [fixture::trim] code]
+set temperatures {0 17.5 35 52.5 70}
+
+# fast reads place the slow windows
+foreach temp $temperatures {
+    set fast [fixture::read tempco -code $code -temp $temp -speed 1 \
+        -fall {1.62 0.05} -rise {1.655 0.05}]
+    set slow [fixture::read tempco -code $code -temp $temp -speed 0 \
+        -fall [list [dict get $fast fall] 0.01] -rise [list [dict get $fast rise] 0.01]]
+    foreach speed {fast slow} {
+        set levels [set $speed]
+        lappend falls [dict get $levels fall]
+        lappend hysteresis [expr {([dict get $levels rise] - [dict get $levels fall]) * 1000}]
+    }
+    lappend shifts [expr {abs([dict get $slow fall] - [dict get $fast fall]) * 1000}]
+}
+
+fixture::figure vfall_min_v [measure::worst $falls min]
+fixture::figure vfall_max_v [measure::worst $falls max]
+fixture::figure hyst_min_mv [measure::worst $hysteresis min]
+fixture::figure hyst_max_mv [measure::worst $hysteresis max]
+fixture::figure speed_shift_max_mv [measure::worst $shifts max]

@@ -1,0 +1,181 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench measure.tcl]
+set cases [file join $here cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc table {name} {
+    measure::read_table [file join $::cases $name]
+}
+
+# reading tables
+
+test read-columns {the header names the columns} -body {
+    lsort [dict keys [table falling_ramp.tbl]]
+} -result {time v(reset_n) v(vdd)}
+
+test read-values {values keep their row order} -body {
+    lindex [measure::column [table falling_ramp.tbl] v(vdd)] 2
+} -result 1.618
+
+test read-missing {a missing file fails} -body {
+    measure::read_table [file join $cases absent.tbl]
+} -returnCodes error -match glob -result {*no table*}
+
+test read-nan {a nan field fails} -body {
+    table garbled.tbl
+} -returnCodes error -match glob -result {*unreadable field 'nan'*}
+
+test read-short-row {a row with a field missing fails} -body {
+    table short_row.tbl
+} -returnCodes error -match glob -result {*line 3 has 2 fields*}
+
+test read-no-header {a table without its header fails} -body {
+    table no_header.tbl
+} -returnCodes error -match glob -result {*number where its header belongs*}
+
+test read-unknown-vector {asking for an absent vector fails} -body {
+    measure::column [table falling_ramp.tbl] v(sense)
+} -returnCodes error -match glob -result {*no vector v(sense)*}
+
+# crossings
+
+test crossings-both-ways {edges come back in time order with their direction} -body {
+    measure::crossings {0 1 2 3} {0 2 2 0} 1.0
+} -result {0.5 rise 2.5 fall}
+
+# thresholds
+
+test threshold-fall {falling threshold on a falling ramp} -body {
+    lassign [measure::threshold [table falling_ramp.tbl] fall] level at
+    list [near $level 1.618 1e-9] [near $at 82e-6 1e-12]
+} -result {1 1}
+
+test threshold-fall-not-rail {the level is the rail, not the output or half of it} -body {
+    lassign [measure::threshold [table falling_ramp.tbl] fall] level
+    list [near $level 0.809 0.1] [near $level 1.618 1e-9]
+} -result {0 1}
+
+test threshold-swapped-edge {a rising read of a falling ramp fails} -body {
+    measure::threshold [table falling_ramp.tbl] rise
+} -returnCodes error -match glob -result {*never crosses half the rail on a rise edge*}
+
+test threshold-triangle {both edges of a triangle, hysteresis positive} -body {
+    set tri [table triangle.tbl]
+    set rise [lindex [measure::threshold $tri rise] 0]
+    set fall [lindex [measure::threshold $tri fall] 0]
+    list [near $rise 1.655 1e-9] [near $fall 1.620 1e-9] [near [expr {($rise - $fall) * 1000}] 35 1e-6]
+} -result {1 1 1}
+
+test threshold-from {samples before -from are ignored} -body {
+    measure::threshold [table triangle.tbl] rise -from 60e-6
+} -returnCodes error -match glob -result {*never crosses*}
+
+test threshold-chatter {two falling edges fail} -body {
+    measure::threshold [table chatter.tbl] fall
+} -returnCodes error -match glob -result {*2 times*chatter*}
+
+test threshold-wrong-rail {an output that falls while the rail rises fails} -body {
+    measure::threshold [table rising_rail_falling_output.tbl] fall
+} -returnCodes error -match glob -result {*rail was not falling*}
+
+test threshold-bad-edge {an unknown edge name fails} -body {
+    measure::threshold [table triangle.tbl] both
+} -returnCodes error -match glob -result {*rise or fall*}
+
+# worst case picks
+
+test worst-max-ascending {largest of two, ascending} -body {
+    measure::worst {1.61 1.64} max
+} -result 1.64
+
+test worst-max-descending {largest of two, descending} -body {
+    measure::worst {1.64 1.61} max
+} -result 1.64
+
+test worst-min-ascending {smallest of two, ascending} -body {
+    measure::worst {-3 7} min
+} -result -3
+
+test worst-min-descending {smallest of two, descending} -body {
+    measure::worst {7 -3} min
+} -result -3
+
+test worst-empty {nothing to pick fails} -body {
+    measure::worst {} min
+} -returnCodes error -match glob -result {*no values*}
+
+test worst-garbled {a word among the values fails} -body {
+    measure::worst {1.6 nan} max
+} -returnCodes error -match glob -result {*not a number*}
+
+# trim search on linear thresholds
+
+proc linear {offset step code} {
+    expr {$offset + $step * $code}
+}
+
+test trim-nearest-below {the lower neighbour is nearer} -body {
+    set found [measure::trim_search {linear 1.384 0.0155} 1.62]
+    list [dict get $found code] [near [dict get $found error] -0.0035 1e-9] [near [dict get $found step] 0.0155 1e-9]
+} -result {15 1 1}
+
+test trim-nearest-above {the upper neighbour is nearer} -body {
+    set found [measure::trim_search {linear 1.376 0.0155} 1.62]
+    list [dict get $found code] [near [dict get $found error] 0.0040 1e-9]
+} -result {16 1}
+
+test trim-exact {a code that lands on the target} -body {
+    set found [measure::trim_search {linear 1.31 0.01} 1.62]
+    list [dict get $found code] [near [dict get $found error] 0 1e-9]
+} -result {31 1}
+
+test trim-step-factor {a step twice as large moves the code} -body {
+    dict get [measure::trim_search {linear 1.372 0.031} 1.62] code
+} -result 8
+
+test trim-out-of-reach {a target above the top code gives the top code and its error} -body {
+    set found [measure::trim_search {linear 1.0 0.01} 1.62]
+    list [dict get $found code] [near [dict get $found error] -0.31 1e-9]
+} -result {31 1}
+
+test trim-swapped-sign {a threshold that falls with the code fails} -body {
+    measure::trim_search {linear 1.9 -0.0155} 1.62
+} -returnCodes error -match glob -result {*does not rise with the code*}
+
+proc kinked {code} {
+    if {$code == 15} {
+        return 1.30
+    }
+    expr {1.372 + 0.0155 * $code}
+}
+
+test trim-non-monotonic {a read that breaks the order fails} -body {
+    measure::trim_search kinked 1.62
+} -returnCodes error -match glob -result {*falls from code 0 to code 15*}
+
+proc broken {code} {
+    return garbled
+}
+
+test trim-garbled-read {a read that is no number fails} -body {
+    measure::trim_search broken 1.62
+} -returnCodes error -match glob -result {*gave 'garbled'*}
+
+proc counted {code} {
+    incr ::reads
+    expr {1.372 + 0.0155 * $code}
+}
+
+test trim-read-count {each code is read once} -body {
+    set ::reads 0
+    set found [measure::trim_search counted 1.62]
+    list $::reads [dict size [dict get $found reads]]
+} -result {7 7}
+
+cleanupTests
