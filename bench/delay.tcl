@@ -1,10 +1,8 @@
 source [file join [file dirname [info script]] fixture.tcl]
 
-set code [dict get [fixture::trim] code]
-set temp [fixture::setting SIGNOFF_TEMP]
-
 # 1.8 to 1.5 V with 10 ns edges, after a settled power-up
-foreach speed {1 0} name {fast_us slow_us} {
+
+proc step_delay {code temp speed} {
     set start 200e-6
     set window [expr {$speed ? 10e-6 : 100e-6}]
     set rail [list 0 0 10e-6 1.8 $start 1.8 [expr {$start + 10e-9}] 1.5 [expr {$start + $window}] 1.5]
@@ -13,24 +11,32 @@ foreach speed {1 0} name {fast_us slow_us} {
 
     set times [measure::column $table time]
     set output [measure::column $table v(reset_n)]
-    set supply [measure::column $table v(vdd)]
     set before [measure::interpolate $times $output [expr {$start - 1e-6}]]
     if {$before < 0.8 * 1.8} {
         error "delay: RESET_N is at $before V before the step, so the monitor never released"
     }
     set margin {}
-    foreach o $output v $supply {
+    foreach o $output v [measure::column $table v(vdd)] {
         lappend margin [expr {$o - 0.5 * $v}]
     }
-    set edge {}
     foreach {at direction} [measure::crossings $times $margin 0.0] {
         if {$direction eq "fall" && $at >= $start} {
-            set edge $at
-            break
+            return [expr {($at - $start) * 1e6}]
         }
     }
-    if {$edge eq {}} {
-        error "delay: RESET_N did not fall within [expr {$window * 1e6}] us of the step"
+    error "delay: RESET_N did not fall within [expr {$window * 1e6}] us of the step"
+}
+
+set temp [fixture::setting SIGNOFF_TEMP]
+
+# with codes given, those codes untrimmed; else the 27 C code
+if {[llength $argv]} {
+    foreach code $argv {
+        fixture::figure fast_us_code$code [step_delay $code $temp 1]
+        fixture::figure slow_us_code$code [step_delay $code $temp 0]
     }
-    fixture::figure $name [expr {($edge - $start) * 1e6}]
+} else {
+    set code [dict get [fixture::trim] code]
+    fixture::figure fast_us [step_delay $code $temp 1]
+    fixture::figure slow_us [step_delay $code $temp 0]
 }

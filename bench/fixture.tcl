@@ -15,7 +15,7 @@ proc ::fixture::setting {name} {
 }
 
 proc ::fixture::number {value} {
-    format %.6g $value
+    format %.10g $value
 }
 
 proc ::fixture::pwl {points} {
@@ -203,7 +203,7 @@ proc ::fixture::rate {speed} {
     expr {$speed ? 1000.0 : 40.0}
 }
 
-proc ::fixture::read {name args} {
+proc ::fixture::thresholds {name args} {
     set options [dict merge {-code 16 -temp 27 -speed 1 -fall {} -rise {} -scale 1.0 -settle 150e-6} $args]
     set speed [dict get $options -speed]
     set rate [expr {[rate $speed] * [dict get $options -scale]}]
@@ -283,7 +283,7 @@ proc ::fixture::read_fall_at_code {code} {
     variable known
     set window [expr {[dict size $known] < 2 ? 0.12 : 0.03}]
     set center [predict $known $code]
-    set vfall [dict get [read trim -code $code -temp 27 -speed 1 -fall [list $center $window]] fall]
+    set vfall [dict get [thresholds trim -code $code -temp 27 -speed 1 -fall [list $center $window]] fall]
     dict set known $code $vfall
     return $vfall
 }

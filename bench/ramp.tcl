@@ -4,11 +4,11 @@ set code [dict get [fixture::trim] code]
 set temp [fixture::setting SIGNOFF_TEMP]
 
 foreach speed {1 0} {
-    set fast [fixture::read ramp -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05}]
+    set fast [fixture::thresholds ramp -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05}]
     if {$speed} {
         set rising($speed) [dict get $fast rise]
     } else {
-        set rising($speed) [dict get [fixture::read ramp -code $code -temp $temp -speed 0 \
+        set rising($speed) [dict get [fixture::thresholds ramp -code $code -temp $temp -speed 0 \
             -fall [list [dict get $fast fall] 0.01] -rise [list [dict get $fast rise] 0.01]] rise]
     }
 }

@@ -4,13 +4,13 @@ set code [dict get [fixture::trim] code]
 set temp [fixture::setting SIGNOFF_TEMP]
 
 # each threshold read again at half the rate
-set fast [fixture::read ratecheck -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05}]
+set fast [fixture::thresholds ratecheck -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05}]
 set errors {}
 foreach speed {1 0} {
     set window [expr {$speed ? 0.02 : 0.01}]
     set places [list -fall [list [dict get $fast fall] $window] -rise [list [dict get $fast rise] $window]]
-    set nominal [fixture::read ratecheck -code $code -temp $temp -speed $speed {*}$places]
-    set halved [fixture::read ratecheck -code $code -temp $temp -speed $speed -scale 0.5 {*}$places]
+    set nominal [fixture::thresholds ratecheck -code $code -temp $temp -speed $speed {*}$places]
+    set halved [fixture::thresholds ratecheck -code $code -temp $temp -speed $speed -scale 0.5 {*}$places]
     foreach edge {fall rise} {
         lappend errors [expr {abs([dict get $nominal $edge] - [dict get $halved $edge]) * 1000}]
     }

@@ -5,9 +5,9 @@ set temperatures {0 17.5 35 52.5 70}
 
 # fast reads place the slow windows
 foreach temp $temperatures {
-    set fast [fixture::read tempco -code $code -temp $temp -speed 1 \
+    set fast [fixture::thresholds tempco -code $code -temp $temp -speed 1 \
         -fall {1.62 0.05} -rise {1.655 0.05}]
-    set slow [fixture::read tempco -code $code -temp $temp -speed 0 \
+    set slow [fixture::thresholds tempco -code $code -temp $temp -speed 0 \
         -fall [list [dict get $fast fall] 0.01] -rise [list [dict get $fast rise] 0.01]]
     foreach speed {fast slow} {
         set levels [set $speed]
