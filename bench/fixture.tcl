@@ -209,6 +209,9 @@ proc ::fixture::thresholds {name args} {
     set rate [expr {[rate $speed] * [dict get $options -scale]}]
     set quick 1e4
 
+    # the reference is given time to recover from each quick slew before a window opens
+    set recover 50e-6
+
     for {set attempt 0} {$attempt < 2} {incr attempt} {
         set widen [expr {$attempt ? 4.0 : 1.0}]
         set segments [list {to 1.8 10e-6} [list hold [dict get $options -settle]]]
@@ -217,6 +220,7 @@ proc ::fixture::thresholds {name args} {
             lassign [dict get $options -fall] center window
             set window [expr {$window * $widen}]
             lappend segments [list slew [expr {min(1.98, $center + $window)}] $quick]
+            lappend segments [list hold $recover]
             lappend marks fall [end_time [profile $segments]]
             lappend segments [list slew [expr {$center - $window}] $rate]
         }
@@ -224,7 +228,7 @@ proc ::fixture::thresholds {name args} {
             lassign [dict get $options -rise] center window
             set window [expr {$window * $widen}]
             lappend segments [list slew [expr {$center - $window}] $quick]
-            lappend segments {hold 5e-6}
+            lappend segments [list hold $recover]
             lappend marks rise [end_time [profile $segments]]
             lappend segments [list slew [expr {min(1.98, $center + $window)}] $rate]
         }

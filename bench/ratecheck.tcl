@@ -12,7 +12,9 @@ foreach speed {1 0} {
     set nominal [fixture::thresholds ratecheck -code $code -temp $temp -speed $speed {*}$places]
     set halved [fixture::thresholds ratecheck -code $code -temp $temp -speed $speed -scale 0.5 {*}$places]
     foreach edge {fall rise} {
-        lappend errors [expr {abs([dict get $nominal $edge] - [dict get $halved $edge]) * 1000}]
+        set error [expr {abs([dict get $nominal $edge] - [dict get $halved $edge]) * 1000}]
+        fixture::figure ${edge}_[expr {$speed ? "fast" : "slow"}]_mv $error
+        lappend errors $error
     }
 }
 fixture::figure rate_error_mv [measure::worst $errors max]

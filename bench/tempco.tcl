@@ -11,6 +11,9 @@ foreach temp $temperatures {
         -fall [list [dict get $fast fall] 0.01] -rise [list [dict get $fast rise] 0.01]]
     foreach speed {fast slow} {
         set levels [set $speed]
+        set label [string map {. p} $temp]
+        fixture::figure vfall_${speed}_t${label}_v [dict get $levels fall]
+        fixture::figure vrise_${speed}_t${label}_v [dict get $levels rise]
         lappend falls [dict get $levels fall]
         lappend hysteresis [expr {([dict get $levels rise] - [dict get $levels fall]) * 1000}]
     }

@@ -1,8 +1,4 @@
 * lizbrow comparator and Schmitt stage testbench
-.include /tmp/lizbrow_headers/tt_027C_1v80.spice
-.include /work/main/circuit/lizbrow_comparator.spice
-.include /work/main/circuit/lizbrow_schmitt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param rail={vdd} speed_high=1 ready_high=1
 .param vref0=0.70 ratio=0.4333

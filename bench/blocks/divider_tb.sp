@@ -1,7 +1,4 @@
 * lizbrow_divider block bench
-.include /tmp/lizbrow_headers/tt_027C_1v80.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../circuit/lizbrow_divider.spice
 
 * supply through 1 ohm, with a 1.8 to 1.5 V step for the settling runs
 Vsupply supply_dc 0 dc {vdd}
@@ -29,7 +26,8 @@ Xload sense vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 .control
 * tight tolerances, the ratio is wanted to 1e-5
 option reltol = 1e-6 vntol = 1e-9
-let vref = 0.70
+* reference at tt and 27 C less half the input hysteresis
+let vref = 0.604
 let rail = @vsupply[dc]
 let failures = 0
 let vfall = vector(32)

@@ -1,7 +1,4 @@
 * lizbrow Schmitt stage testbench
-.include /tmp/lizbrow_headers/ss_000C_1v71.spice
-.include /work/main/circuit/lizbrow_schmitt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param ramp=10u pull=1 rail=1.8 tfall=1
 

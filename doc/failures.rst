@@ -1,0 +1,101 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from the schematic.
+
+Reference
+---------
+
+Zero-TC point below the planned 0.70 V
+   With MP4 a pfet_01v8 the temperature-flat VREF lies between 0.55 and 0.67 V for every size tried,
+   not near 0.70 V as the hand estimate said. MP4 is five pfet_01v8 of W=32 L=0.5, which gives
+   0.611 V at tt and 27 C with a spread of -0.75 to +2.9 mV over 0 to 70 C, and the divider ratio
+   was re-centred to 0.373 (45 bottom units against 60 fixed top units and the trim). An hvt MP4
+   reaches 0.637 V, but the specification names a pfet_01v8.
+
+Third operating point at ff and 70 C
+   With strong mirrors the core's loop gain passes one again at tens of microamps, and ``.op``
+   found NBIAS near 1 V. Mirror units of W=0.5 L=2 keep the loop gain below one there, which a
+   forced-NBIAS sweep at every corner confirms.
+
+Slow settling at ss and 0 C
+   A large PBIAS capacitor and long MN2 and MN3 at 0.1 to 0.3 nA made VREF take about 260 us to
+   settle. MN2 and MN3 were shortened to 0.35 um, K1 set to 4 and the PBIAS capacitor cut to about
+   18 fF.
+
+Kick ended by a timer
+   The core mirror charged the kick device's own long gate, so the kick lasted about 100 us at ss and
+   0 C. The kick is now an L=5 device whose gate is the detect node itself, with a 2-unit detect
+   mirror and no added capacitance.
+
+READY comparison read one
+   A 7/8 current comparison between MP4 and MP3 read as about 1.0 because of the mirrors' drain
+   voltage difference. The comparison is set at 3/4, about 0.82 in effect.
+
+VREF lost on a fast rail fall
+   A 1.8 to 1.5 V step with a 1 us edge released RESET_N again at 1.5 V at tt (function bench).
+   PBIAS carries about 100 fF to VSS from MN2's drain against 18 fF to VDD, so it cannot follow a
+   falling rail, the mirrors' VSG collapses and VREF sags about 50 mV. The same lag makes VREF fall
+   52 mV during a 1 mV/us ramp at ss and 0 C. Open, see signoff/pending.
+
+READY high through a partial collapse
+   With the rail taken from 1.8 to 1.0 V for 20 us and back to 1.55 V, READY stayed high, because
+   the detect node is pulled low only by leakage and the charging node had been discharged. SENSE
+   passed the sagging VREF on the way back and RESET_N was released for about 1.5 us at 1.55 V
+   (stop bench). Open, see signoff/pending.
+
+Divider
+-------
+
+Leaky lvt switches
+   An open pfet_01v8_lvt switch leaks 210 nA at ff and 70 C against a 150 nA string, and at tt it
+   already cut bit 4 by 1%. The switches are pfet_01v8 of W=32 L=0.5, which leak about 2 pA and
+   show under 1.2 kohm when closed at ss, 0 C and 1.5 V. The nfet_01v8_lvt half of each gate is
+   kept, though it does not conduct this close to VDD.
+
+Distributed poly capacitance
+   With capacitors only at the two ends, the 1.2 pF of parasitic along the string gave 30 to 45 mV
+   of error at code 16 about 1 us after a rail step. A capacitor to VDD at every fifth unit, in
+   proportion to its place in the string, removes it.
+
+MIM edge bias
+   The capacitor model adds 0.15 um to each side, so sizing at 2 fF/um2 made the small capacitors
+   15% large. The generator subtracts the bias.
+
+Settling at the end codes
+   A fixed capacitive ratio matches the resistive ratio only at one code, so SENSE is still 16 to
+   24 mV off 150 ns after a rail step at codes 0 and 31, and settles with a time constant of several
+   microseconds. Meeting 0.15 us there needs a capacitor across each trim segment of about 50 pF in
+   all. Open, see signoff/pending.
+
+Comparator and output stage
+---------------------------
+
+Mirror current set by finger width
+   The pfet_01v8_lvt current per micron changes by up to 2.3 times between W=1 and W=11, so the
+   fast tail came out at 0.71 uA. Every mirror device is now a copy of one W=4 L=2 unit.
+
+Hysteresis cancelled by drain-induced threshold shift
+   With an L=0.5 input pair the hysteresis was 5 mV instead of about 15 mV, because the 0.45 V
+   drain difference between the two sides shifts the thresholds. The pair is W=40 L=1 and the
+   cross-coupled ratio 1.25.
+
+Hysteresis moving with SPEED
+   The latch tips earlier at 100 nA than at 1.2 uA, a 4.5 mV difference. A small cross-coupled
+   device switched in for the slow mode brings it to 1.1 mV.
+
+Benches
+-------
+
+A bench proc named read
+   ``fixture::read`` shadowed Tcl's ``read`` inside its namespace, so reading a log started another
+   simulation. The proc is ``fixture::thresholds``.
+
+Rounded stop times
+   Times written with six digits could end a transient just short of its own stop time, which the
+   completeness check rightly refused. Times are written with ten digits.
+
+ngspice control blocks
+   ``.param`` values cannot be read in ``.control``, ``>`` in ``let`` is taken as a redirection,
+   vectors made before a ``tran`` belong to the old plot, and a failed ``meas`` keeps its old value.
+   The decks print their figures only after checking the values they rest on.
