@@ -28,3 +28,28 @@ signoff:
 # one bench at one corner: make bench BENCH=delay CORNER=ss_000C_1v71
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# design-review runs, one log each as build/review/FINDING.BENCH.CORNER.txt (make -j8 review)
+REVIEW_RUNS := \
+	R1.reference_block.$(TYPICAL) R1.reference_block.$(SLOW) R1.reference_block.$(FAST) \
+	R2.comparator_block.$(TYPICAL) R2.comparator_block.$(SLOW) R2.comparator_block.$(FAST) \
+	R3.delay.$(SLOW) \
+	R4.divider_block.$(SLOW) R4.divider_block.$(FAST) \
+	R5.ramp.$(TYPICAL) R5.stop.$(TYPICAL) \
+	R6.reference_startup.$(SLOW) R6.startup.$(SLOW) R6.ramp.$(SLOW) \
+	R7.trim.$(TYPICAL) R7.divider_block.$(TYPICAL) \
+	R8.ratecheck.$(TYPICAL) R8.ratecheck.$(SLOW) \
+	R9.delay_codes.$(TYPICAL) R9.delay_codes.$(SLOW) \
+	R10.droop.$(TYPICAL) R10.droop.$(FAST) \
+	R11.tempco.$(TYPICAL) R11.tempco.$(SLOW) R11.tempco.$(FAST)
+
+review: $(addprefix build/review/,$(addsuffix .txt,$(REVIEW_RUNS)))
+
+# each run gets its own copy of the tree, since signoff sim reuses one folder a bench
+build/review/%.txt:
+	@mkdir -p build/review/work
+	@set -e; run=$*; finding=$${run%%.*}; rest=$${run#*.}; bench=$${rest%%.*}; corner=$${rest#*.}; \
+		copy=build/review/work/$*; rm -rf $$copy; mkdir -p $$copy; \
+		cp -r bench circuit signoff $$copy/; \
+		(cd $$copy && signoff sim $(CONFIG) $$bench --corner $$corner --samples 0) > $@.part; \
+		mv $@.part $@; echo "$$finding $$bench $$corner: done"

@@ -196,11 +196,12 @@ proc ::fixture::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# threshold reads on slow rail ramps
-#   fast mode at 1 mV/us, slow mode at 0.04 mV/us, each across a window about the expected level
+# threshold reads on slow rail ramps, each across a window about the expected level
+#   fast mode at 0.25 mV/us and slow mode at 0.02 mV/us, a quarter and a half of the planned
+#   1 and 0.04 mV/us, because halving those rates still moved the typical reads by 0.9 and 0.4 mV
 
 proc ::fixture::rate {speed} {
-    expr {$speed ? 1000.0 : 40.0}
+    expr {$speed ? 250.0 : 20.0}
 }
 
 proc ::fixture::thresholds {name args} {
@@ -234,7 +235,8 @@ proc ::fixture::thresholds {name args} {
         }
         lappend segments {hold 2e-6}
 
-        set step [expr {$speed ? 0.2e-6 : 1e-6}]
+        # about 0.25 mV of rail a step at the nominal rate
+        set step [expr {$speed ? 1e-6 : 10e-6}]
         set table [run $name -rail [profile $segments] -code [dict get $options -code] \
             -temp [dict get $options -temp] -speed [list 0 $speed] -step $step]
         set result {}

@@ -17,7 +17,8 @@ xschmitt VDD VSS OUT RESET_N lizbrow_schmitt
 cwire_vref VREF VSS 40f
 cwire_sense SENSE VSS 30f
 cwire_nbias NBIAS VSS 10f
-cwire_pbias PBIAS VSS 10f
+* PBIAS is routed beside a VDD shield, so its wire load returns to VDD
+cwire_pbias PBIAS VDD 10f
 cwire_ready READY VSS 15f
 cwire_out OUT VSS 10f
 cwire_reset RESET_N VSS 20f

@@ -1,9 +1,5 @@
 * lizbrow reference start-up on 10 us and 1 ms ramps, a stop at 1.55 V and a rail collapse
 
-.include /tmp/lizbrow_headers/ss_000C_1v71.spice
-.include ../../circuit/lizbrow_self_bias.spice
-.include ../../circuit/lizbrow_delta_vth.spice
-.include ../../circuit/lizbrow_startup.spice
 
 .param tramp=10u vfinal={vdd} tdrop=1
 
@@ -17,22 +13,24 @@ xstart vdd 0 pbias nbias ready settle lizbrow_startup
 * loads
 cwire vref 0 50f
 cgate vref 0 20f
+* the PBIAS route is shielded by VDD, so its wire capacitance goes to VDD
+cwire_pbias pbias vdd 10f
 xload 0 ready 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.nodeset v(nbias)=0.28 v(xbias.middle)=0.12 v(vref)=0.64
+.nodeset v(nbias)=0.27 v(xbias.middle)=0.12 v(vref)=0.6
 
 .control
-save v(vdd) v(vref) v(ready) v(xstart.detect) v(nbias)
+save v(vdd) v(vref) v(ready) v(xstart.core_low)
 
 * 10 us ramp
 op
 set vref_final = "$&v(vref)"
 tran 20n 260u 0 100n uic
-let kick_vsg = v(vdd) - v(xstart.detect)
+let kick_gate = v(xstart.core_low)
 let ready_half = v(ready) - 0.5*v(vdd)
 let kick_off_us = 0
-if vecmax(kick_vsg) gt 0.25
-  meas tran kick_last when kick_vsg=0.25 fall=last
+if vecmax(kick_gate) gt 0.25
+  meas tran kick_last when kick_gate=0.25 fall=last
   let kick_off_us = kick_last*1e6
 end
 let ready_us = -1
@@ -62,11 +60,11 @@ reset
 op
 set vref_final = "$&v(vref)"
 tran 200n 1.21m 0 200n uic
-let kick_vsg = v(vdd) - v(xstart.detect)
+let kick_gate = v(xstart.core_low)
 let ready_half = v(ready) - 0.5*v(vdd)
 let kick_off_us = 0
-if vecmax(kick_vsg) gt 0.25
-  meas tran kick_last when kick_vsg=0.25 fall=last
+if vecmax(kick_gate) gt 0.25
+  meas tran kick_last when kick_gate=0.25 fall=last
   let kick_off_us = kick_last*1e6
 end
 let ready_us = -1

@@ -1,9 +1,5 @@
-* lizbrow reference block, VREF and branch currents over 0 to 70 C
+* lizbrow reference block, VREF and branch currents over 0 to 70 C, operating points of the core
 
-.include /tmp/lizbrow_headers/tt_027C_1v80.spice
-.include ../../circuit/lizbrow_self_bias.spice
-.include ../../circuit/lizbrow_delta_vth.spice
-.include ../../circuit/lizbrow_startup.spice
 
 vsup sup 0 {vdd}
 rsup sup vdd 1
@@ -16,11 +12,17 @@ cwire vref 0 50f
 cgate vref 0 20f
 xload 0 ready 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* a second core at the highest rail with NBIAS forced, whose source current crosses zero at every operating point
+vhigh high 0 1.98
+vforce forced 0 0.3
+xbias_forced high 0 pbias_forced forced lizbrow_self_bias
+xdelta_forced high 0 pbias_forced vref_forced settle_forced lizbrow_delta_vth
+
 * the core also has a zero-current operating point, so every point starts from the live one
-.nodeset v(nbias)=0.3 v(xbias.middle)=0.13 v(vref)=0.64
+.nodeset v(nbias)=0.27 v(xbias.middle)=0.12 v(vref)=0.6
 
 .control
-save v(vref) v(nbias) v(ready) v(vdd) i(vsup) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbias.xmn3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdelta.xmn4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xstart.xmp5.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vref) v(nbias) v(ready) v(vdd) i(vsup) i(vforce) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbias.xmn3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdelta.xmn4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xstart.xmn16.msky130_fd_pr__nfet_01v8[id]
 dc temp 0 70 0.5
 let i1 = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 let i2 = 2*@m.xbias.xmn3_0.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -46,7 +48,7 @@ let vref_0c = v(vref)[0]
 let vref_70c = v(vref)[140]
 let iref_0c_na = i1[0]*1e9
 let iref_70c_na = i1[140]*1e9
-let ikick_70c_pa = abs(@m.xstart.xmp5.msky130_fd_pr__pfet_01v8_lvt[id][140])*1e12
+let ikick_70c_pa = abs(@m.xstart.xmn16.msky130_fd_pr__nfet_01v8[id][140])*1e12
 echo "vref_v = $&vref_v"
 echo "iref_na = $&iref_na"
 echo "ibranch2_na = $&ibranch2_na"
@@ -62,5 +64,18 @@ echo "iref_0c_na = $&iref_0c_na"
 echo "iref_70c_na = $&iref_70c_na"
 echo "ikick_70c_pa = $&ikick_70c_pa"
 echo "core_live = $&core_live"
+
+* forced NBIAS at 1.98 V, zero crossings above 50 mV
+dc vforce 0.05 1.0 0.005
+let residual = i(vforce)
+let crossings = 0
+let index = 1
+while index lt length(residual)
+  if residual[index]*residual[index - 1] le 0
+    let crossings = crossings + 1
+  end
+  let index = index + 1
+end
+echo "operating_points = $&crossings"
 .endc
 .end
