@@ -1,7 +1,7 @@
 lizbrow falling threshold at code 16
 .include circuit/lizbrow.spice
 
-Vrail rail 0 PWL(0 0 10u 1.8 160u 1.8 510u 1.45)
+Vrail rail 0 PWL(0 0 10u 1.8 160u 1.8 168u 1.72 218u 1.72 1498u 1.40)
 Rfeed rail vdd 1
 
 * pins from kit inverters, code 16, SPEED high
@@ -20,15 +20,15 @@ Xload_cap reset_n 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 .save v(vdd) v(reset_n) v(xdut.sense)
 .control
-* 1 mV/us from 1.8 V, SPEED high
-tran 0.1u 510u 0 0.2u
+* 0.25 mV/us from 1.72 V, SPEED high
+tran 0.25u 1498u 0 1u
 let margin = v(reset_n) - 0.5 * v(vdd)
-meas tran released find v(reset_n) at=159u
-meas tran vfall_v find v(vdd) when margin=0 fall=1 from=160u
+meas tran released find v(reset_n) at=217u
+meas tran vfall_v find v(vdd) when margin=0 fall=1 from=218u
 meas tran sense_low min v(xdut.sense)
 meas tran sense_high max v(xdut.sense)
 print released sense_low sense_high
-if (released > 1.44) & (sense_low > -0.05) & (sense_high < 1.85)
+if (released > 1.6) & (sense_low > -0.05) & (sense_high < 1.85)
   print vfall_v
 else
   echo "RESET_N was not released at 1.8 V, or SENSE left the rails: no figure"

@@ -9,13 +9,13 @@ XMP3_2 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.14
 XMP3_3 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * threshold device
-* S4 of 320 puts the zero-TC point at about 0.60 V, near the middle of the temperature range at tt
+* S4 of 400 splits the curvature between tt and ff, with VREF near 0.59 V
 * the drain goes to the settle diode rather than VSS, which leaves VSD near 0.3 V and VREF still equal to VSG
-XMP4_0 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP4_1 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP4_2 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP4_3 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMP4_4 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMP4_0 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP4_1 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP4_2 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP4_3 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP4_4 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * settle diode
 * six units carry the MP4 current, four more of the same unit in the start-up block compare it with MP3

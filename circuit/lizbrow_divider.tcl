@@ -4,7 +4,7 @@
 
 # string sizes in units
 set bottom_units 45
-set top_units 63
+set top_units 64
 set segment_units {1 2 4 8 16}
 set nominal_code 16
 
