@@ -10,7 +10,7 @@ CORNER ?= $(TYPICAL)
 # main benches at typical, then one table of their rows
 all:
 	@set -e; for bench in $(MAIN_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(TYPICAL); \
+		signoff sim $(CONFIG) $$bench --corner $(TYPICAL) --samples 0; \
 	done
 	@echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"
 	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/lizbrow.sim.$$bench/spec/table.md; done
@@ -21,6 +21,7 @@ unit:
 	tclsh tests/all.tcl
 
 signoff:
+	@echo "signoff/pending:"; cat signoff/pending; echo
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config; \
 	done
@@ -51,5 +52,5 @@ build/review/%.txt:
 	@set -e; run=$*; finding=$${run%%.*}; rest=$${run#*.}; bench=$${rest%%.*}; corner=$${rest#*.}; \
 		copy=build/review/work/$*; rm -rf $$copy; mkdir -p $$copy; \
 		cp -r bench circuit signoff $$copy/; \
-		(cd $$copy && signoff sim $(CONFIG) $$bench --corner $$corner --samples 0) > $@.part; \
-		mv $@.part $@; echo "$$finding $$bench $$corner: done"
+		status=0; (cd $$copy && signoff sim $(CONFIG) $$bench --corner $$corner --samples 0) > $@.part || status=$$?; \
+		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$finding $$bench $$corner: exit $$status"

@@ -8,10 +8,15 @@ Reference
 
 Zero-TC point below the planned 0.70 V
    With MP4 a pfet_01v8 the temperature-flat VREF lies between 0.55 and 0.67 V for every size tried,
-   not near 0.70 V as the hand estimate said. MP4 is five pfet_01v8 of W=32 L=0.5, which gives
-   0.611 V at tt and 27 C with a spread of -0.75 to +2.9 mV over 0 to 70 C, and the divider ratio
-   was re-centred to 0.373 (45 bottom units against 60 fixed top units and the trim). An hvt MP4
-   reaches 0.637 V, but the specification names a pfet_01v8.
+   not near 0.70 V as the hand estimate said. An hvt MP4 reaches 0.637 V, but the specification
+   names a pfet_01v8. The divider ratio was re-centred instead (45 bottom units against 64 fixed
+   top units and the trim).
+
+Curvature at ff and 70 C
+   With MP4 five W=32 L=0.5 devices, VREF rose 9.6 mV from 27 to 70 C at ff, and the highest
+   falling threshold at ff read 1.6502 V against the 1.65 V limit. Five W=40 L=0.5 devices move
+   the curvature towards tt and ss (tt -1.0/+3.7 mV, ss -2.5/+5.0 mV, ff -0.1/+7.4 mV), and the
+   tempco rows then hold at every corner.
 
 Third operating point at ff and 70 C
    With strong mirrors the core's loop gain passes one again at tens of microamps, and ``.op``
@@ -34,15 +39,20 @@ READY comparison read one
 
 VREF lost on a fast rail fall
    A 1.8 to 1.5 V step with a 1 us edge released RESET_N again at 1.5 V at tt (function bench).
-   PBIAS carries about 100 fF to VSS from MN2's drain against 18 fF to VDD, so it cannot follow a
-   falling rail, the mirrors' VSG collapses and VREF sags about 50 mV. The same lag makes VREF fall
-   52 mV during a 1 mV/us ramp at ss and 0 C. Open, see signoff/pending.
+   PBIAS carried about 100 fF to VSS from MN2's drain against 18 fF to VDD, so it could not follow
+   a falling rail, the mirrors' VSG collapsed and VREF sagged about 50 mV. The same lag made VREF
+   fall 52 mV during a 1 mV/us ramp at ss and 0 C. MN2 now has a cascode, so PBIAS keeps under
+   2 fF to VSS of its own, and about 200 fF of MIM ties it to VDD. Its wire is routed beside a VDD
+   shield, because with the 10 fF wire estimate returned to VSS the step error grows from 2 to
+   8 mV at tt. With the cascode, a kick into NBIAS left the cascode off and never started the core
+   at ss, so the kick now pulls PBIAS down.
 
 READY high through a partial collapse
    With the rail taken from 1.8 to 1.0 V for 20 us and back to 1.55 V, READY stayed high, because
-   the detect node is pulled low only by leakage and the charging node had been discharged. SENSE
+   the detect node was pulled low only by leakage and the charging node had been discharged. SENSE
    passed the sagging VREF on the way back and RESET_N was released for about 1.5 us at 1.55 V
-   (stop bench). Open, see signoff/pending.
+   (stop bench). READY now also needs a rail-level condition, which forces the settle comparison
+   to "not settled" while the rail is low.
 
 Divider
 -------
@@ -84,8 +94,34 @@ Hysteresis moving with SPEED
    The latch tips earlier at 100 nA than at 1.2 uA, a 4.5 mV difference. A small cross-coupled
    device switched in for the slow mode brings it to 1.1 mV.
 
+SPEED switched at the mirror gates
+   The eleven fast tail copies were switched by their gate line, so turning them on drew their
+   0.7 pF of gate charge from the 100 nA bias leg and starved the tail for microseconds. Their
+   drains are now switched instead.
+
+SPEED change kicks VREF
+   With the rail 40 mV above the falling threshold at ss and 0 C, setting SPEED high drops RESET_N
+   for about 20 us (function bench). The tail steps about 120 mV when its current goes from 100 nA
+   to 1.2 uA, which kicks VREF up 21 mV through the input device, and the reference needs about
+   15 us at ss to restore it. Tying the input pair's well to VDD did not help and cost tail headroom,
+   so it was not kept. Open, see signoff/pending.
+
 Benches
 -------
+
+Threshold reads lagging the ramp
+   Halving the planned read rates of 1 and 0.04 mV/us still moved the typical reads by 0.9 and
+   0.4 mV. The reads run at 0.25 and 0.02 mV/us. At ss and 0 C halving the fast rate still moves the
+   falling read by 0.875 mV, which stays open in signoff/pending.
+
+Quick slews before a read window
+   The 10 mV/us slew to the start of a window disturbed the reference at 0 C, so the first thresholds
+   read 40 mV apart from the later ones. Each window now opens 50 us after its slew.
+
+SENSE bound too tight
+   The check for a runaway res_xhigh_po operating point stopped a run when SENSE, held by its
+   capacitors, sat 53 mV below a rail collapsing to 0 V. The bound is now the highest rail of the run
+   plus 0.3 V, and -0.3 V.
 
 A bench proc named read
    ``fixture::read`` shadowed Tcl's ``read`` inside its namespace, so reading a log started another

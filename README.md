@@ -27,9 +27,39 @@ lizbrow is a power-on reset and brown-out monitor for the 1.8 V core rail of SKY
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the typical corner tt_027C_1v80 unless the column says otherwise. TT is from `make` (`signoff sim signoff/lizbrow.toml BENCH --corner tt_027C_1v80`, nominal sample); SS and FF are from the same benches at ss_000C_1v71 and ff_070C_1v89. The sign-off verdict over all corners and mismatch samples is the last line of `signoff run signoff/lizbrow.toml`, and the rows it does not meet are listed in signoff/pending.
+Every figure below comes from the schematic (no block is drawn yet) and from one run of `signoff run signoff/lizbrow.toml` (report in build/signoff/lizbrow/report.json) at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. The run ends SIGNOFF FAIL until the rows below that are marked missed or not built are met, and each of them is listed in signoff/pending.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| trim_reach, error at the 27 C code | -10 to 10 mV | -5.2 | -5.1 | -6.0 | met |
+| trim_reach_mismatch, 5 seeds a corner | -10 to 10 mV | 6.5 worst, at ss seed 4 | | | met |
+| threshold_low, 0 to 70 C, both speeds | at least 1.59 V | 1.6108 | 1.6057 | 1.6124 | met |
+| threshold_high, 0 to 70 C, both speeds | at most 1.65 V | 1.6252 | 1.6295 | 1.6367 | met |
+| threshold_low_mismatch, 3 seeds at tt | at least 1.59 V | 1.6106 | | | met |
+| threshold_high_mismatch, 3 seeds at tt | at most 1.65 V | 1.6309 | | | met |
+| hysteresis_low | at least 20 mV | 37.7 | 38.5 | 37.4 | met |
+| hysteresis_high | at most 50 mV | 43.5 | 44.8 | 42.7 | met |
+| delay_fast, 1.8 to 1.5 V step | at most 1 us | 0.234 | 0.273 | 0.143 | met |
+| delay_slow, same step | at most 50 us | 1.62 | 2.13 | 1.05 | met |
+| ripple, lowest RESET_N | at least 80 % | 99.6 | 99.5 | 99.7 | met |
+| ramp_hold, highest RESET_N below the rising threshold | at most 20 % | 0.0005 | 0.0005 | 0.003 | met |
+| ramp_release | at most 50 us | 6.8 | 11.0 | 5.9 | met |
+| current_slow, code 0 | at most 1 uA | 0.509 | | | met (tt only) |
+| current_fast, code 0 | at most 4 uA | 2.86 | | | met (tt only) |
+| function_typical, margin to the 20 and 80 % levels | at least 0 % | 19.9 | | | met (tt only) |
+| function_corners | at least 0 % | 19.9 | -80.0 | 19.7 | missed at ss |
+| startup, VREF against a forced start | at most 2 mV | 0.0002 | 0.90 | 0.0001 | met |
+| model_agreement | -8 to 8 mV | | | | not built |
+| untrimmed_sigma, 20 seeds at tt (stretch) | at most 40 mV | 40.5 | | | missed, stretch |
+| reference_rejection at 100 Hz (stretch) | at least 35 dB | 38.6 | 37.4 | 43.8 | met, stretch |
+
+The project adds rows of its own for cases found in review.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| reset_below_trip, rail stopping at 1.55 V after a cold start and after partial collapses | at least 0 % | 19.98 | 19.96 | 19.98 | met |
+| read_rate, change of a threshold read when the ramp rate is halved | at most 0.5 mV | 0.28 | 0.88 | | missed at ss |
+| droop_edges_min and droop_edges_max, RESET_N edges each way on slow droops | exactly 1 | 1 | | 1 | met |
 
 ## Commands
 
