@@ -9,11 +9,12 @@ CORNER ?= $(TYPICAL)
 
 # main benches at typical, then one table of their rows
 all:
-	@set -e; for bench in $(MAIN_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(TYPICAL) --samples 0; \
-	done
-	@echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"
-	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/lizbrow.sim.$$bench/spec/table.md; done
+	@status=0; for bench in $(MAIN_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(TYPICAL) --samples 0 || status=1; \
+	done; \
+	echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
+	for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/lizbrow.sim.$$bench/spec/table.md; done; \
+	exit $$status
 
 test: unit signoff
 
