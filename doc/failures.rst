@@ -103,8 +103,11 @@ SPEED change kicks VREF
    With the rail 40 mV above the falling threshold at ss and 0 C, setting SPEED high drops RESET_N
    for about 20 us (function bench). The tail steps about 120 mV when its current goes from 100 nA
    to 1.2 uA, which kicks VREF up 21 mV through the input device, and the reference needs about
-   15 us at ss to restore it. Tying the input pair's well to VDD did not help and cost tail headroom,
-   so it was not kept. Open, see signoff/pending.
+   15 us at ss to restore it, while SENSE sits on 1.2 pF and moves only 4.7 mV. Three changes were
+   tried at ss and none was kept: the input pair's well tied to VDD (no better, and less tail
+   headroom); a smaller pair of W=20 or W=10 at L=1 (still a false reset); and 0.55 or 1.2 pF more on
+   VREF, which equalises the kicks but leaves VREF 15 mV low 170 us after a collapse and fails the
+   startup row by 64 mV. Open, see signoff/pending.
 
 Benches
 -------

@@ -27,7 +27,7 @@ lizbrow is a power-on reset and brown-out monitor for the 1.8 V core rail of SKY
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from one run of `signoff run signoff/lizbrow.toml` (report in build/signoff/lizbrow/report.json) at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. The run ends SIGNOFF FAIL until the rows below that are marked missed or not built are met, and each of them is listed in signoff/pending.
+Every figure below comes from the schematic (no block is drawn yet) and from one run of `signoff run signoff/lizbrow.toml` (report in build/signoff/lizbrow/report.json) at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. That run ends SIGNOFF OPEN, because every row it does not meet (marked missed or not built below) is listed in signoff/pending. Nothing is signed off until it ends SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
