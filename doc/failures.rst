@@ -107,7 +107,18 @@ SPEED change kicks VREF
    tried at ss and none was kept: the input pair's well tied to VDD (no better, and less tail
    headroom); a smaller pair of W=20 or W=10 at L=1 (still a false reset); and 0.55 or 1.2 pF more on
    VREF, which equalises the kicks but leaves VREF 15 mV low 170 us after a collapse and fails the
-   startup row by 64 mV. Open, see signoff/pending.
+   startup row by 64 mV. A fourth version kept the first-stage tail at about 420 nA in both modes
+   and let SPEED switch the second stage's mirror ratio instead. It moved VREF by under 0.8 mV on a
+   SPEED change at every corner, but the slow mode then drew 0.83 uA instead of 0.51 uA and was no
+   slower than the fast one, the halved-rate read at ss grew to 1.125 mV and the highest falling
+   threshold at ff came to 1.6498 V, so it was not kept either. Open, see signoff/pending.
+
+Late release after power-up at ss
+   At ss and 0 C the kick leaves VREF near 0.70 V, and it settles to 0.58 V only 70 to 85 us later.
+   With the rail at 1.71 V SENSE is about 0.615 V, so RESET_N is held until VREF has come down,
+   67 us after power-up and 78 us after a collapse to 0 V, against the 50 us that the function
+   bench allows. The ramp rows pass, because at 1.98 V SENSE is well above the overshoot. Open, see
+   signoff/pending.
 
 Benches
 -------
