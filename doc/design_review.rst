@@ -55,7 +55,7 @@ Findings
      - a kick ended by core charge lasts 220 to 320 us at ss and 0 C, with VREF 60 mV high
      - the kick ends on a mirrored current level; the kick pulls PBIAS down and VREF settles from above
      - reference_startup, startup and ramp at ss
-     - kick off at 6.3 us, READY at 9.3 us on the 10 us ramp; VREF error at 10, 20 and 58 us: +64.9, +46.2, +17.0 mV (high, the safe side, but above the 2 mV planned by 50 us); startup row 0.90 mV; ramp_release 11.0 us
+     - kick off at 6.3 us, READY at 9.3 us on the 10 us ramp; VREF error at 10, 20 and 58 us: +64.9, +46.2, +17.0 mV (high, the safe side, but above the 2 mV planned by 50 us), which delays the release at a 1.71 V rail to 67 us (function at ss, open); startup row 0.90 mV; ramp_release 11.0 us
    * - R7
      - medium
      - with 2% unit mismatch and a step growing to 18 mV the trim residual exceeds 10 mV at the end codes
