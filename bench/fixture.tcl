@@ -26,7 +26,7 @@ proc ::fixture::pwl {points} {
     return "PWL([join $words { }])"
 }
 
-# rail profile builder: start at 0 V, then segments of {rate_v_per_s level} or {hold seconds}
+# rail profile from 0 V: segments {to LEVEL SECONDS}, {slew LEVEL V_PER_S} and {hold SECONDS}
 
 proc ::fixture::profile {segments} {
     set time 0.0
@@ -36,12 +36,10 @@ proc ::fixture::profile {segments} {
         lassign $segment kind a b
         switch -- $kind {
             to {
-                # to LEVEL in SECONDS
                 set time [expr {$time + $b}]
                 set level $a
             }
             slew {
-                # slew LEVEL at RATE (V/s)
                 set time [expr {$time + abs($a - $level) / $b}]
                 set level $a
             }
@@ -199,8 +197,8 @@ proc ::fixture::figure {name value} {
 }
 
 # threshold reads on slow rail ramps, each across a window about the expected level
-#   fast mode at 0.25 mV/us and slow mode at 0.02 mV/us, a quarter and a half of the planned
-#   1 and 0.04 mV/us, because halving those rates still moved the typical reads by 0.9 and 0.4 mV
+#   fast mode at 0.25 mV/us and slow mode at 0.02 mV/us, since at 1 and 0.04 mV/us halving the
+#   rate still moved the typical reads by 0.9 and 0.4 mV
 
 proc ::fixture::rate {speed} {
     expr {$speed ? 250.0 : 20.0}
