@@ -15,10 +15,7 @@ proc step_delay {code temp speed {top 1.8} {bottom 1.5}} {
     if {$before < 0.8 * $top} {
         error "delay: RESET_N is at $before V before the step, so the monitor never released"
     }
-    set margin {}
-    foreach o $output v [measure::column $table v(vdd)] {
-        lappend margin [expr {$o - 0.5 * $v}]
-    }
+    set margin [measure::half_rail_margin $output [measure::column $table v(vdd)]]
     foreach {at direction} [measure::crossings $times $margin 0.0] {
         if {$direction eq "fall" && $at >= $start} {
             return [expr {($at - $start) * 1e6}]

@@ -14,10 +14,7 @@ foreach rate {1000.0 200.0} {
     set rail [fixture::profile [list {to 1.8 10e-6} {hold 150e-6} [list slew $top 1e4] \
         [list slew $bottom $rate] {hold 5e-6} [list slew $top $rate] {hold 5e-6}]]
     set table [fixture::run droop -rail $rail -code $code -temp $temp -speed {0 1} -step 0.2e-6]
-    set margin {}
-    foreach o [measure::column $table v(reset_n)] v [measure::column $table v(vdd)] {
-        lappend margin [expr {$o - 0.5 * $v}]
-    }
+    set margin [measure::half_rail_margin [measure::column $table v(reset_n)] [measure::column $table v(vdd)]]
     set falls 0
     set rises 0
     set start [lindex $rail 6]

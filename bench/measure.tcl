@@ -83,6 +83,19 @@ proc ::measure::crossings {xs ys level} {
     return $found
 }
 
+# output less half the rail, sample by sample
+
+proc ::measure::half_rail_margin {outputs rails} {
+    if {[llength $outputs] != [llength $rails]} {
+        error "measure: [llength $outputs] output samples against [llength $rails] rail samples"
+    }
+    set margin {}
+    foreach output $outputs rail $rails {
+        lappend margin [expr {$output - 0.5 * $rail}]
+    }
+    return $margin
+}
+
 proc ::measure::interpolate {xs ys at} {
     set previous_x {}
     foreach x $xs y $ys {
@@ -114,15 +127,16 @@ proc ::measure::threshold {table edge args} {
 
     set from [dict get $options -from]
     set xs {}
-    set margin {}
+    set outputs {}
     set levels {}
     foreach t $times v $rail o $output {
         if {$t >= $from} {
             lappend xs $t
-            lappend margin [expr {$o - 0.5 * $v}]
+            lappend outputs $o
             lappend levels $v
         }
     }
+    set margin [half_rail_margin $outputs $levels]
     if {[llength $xs] < 2} {
         error "measure: no samples after $from"
     }

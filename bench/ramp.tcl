@@ -29,10 +29,7 @@ foreach speed {1 0} {
         if {$crossing eq {}} {
             error "ramp: the rail never reaches $rising($speed) V"
         }
-        set margin {}
-        foreach o $output v $supply {
-            lappend margin [expr {$o - 0.5 * $v}]
-        }
+        set margin [measure::half_rail_margin $output $supply]
         set release {}
         foreach {at direction} [measure::crossings $times $margin 0.0] {
             if {$direction eq "rise" && [measure::interpolate $times $supply $at] >= 0.8} {

@@ -31,7 +31,7 @@ print released sense_low sense_high
 if (released > 1.6) & (sense_low > -0.05) & (sense_high < 1.85)
   print vfall_v
 else
-  echo "RESET_N was not released at 1.8 V, or SENSE left the rails: no figure"
+  echo "RESET_N was not released at 1.72 V, or SENSE left the rails: no figure"
 end
 .endc
 .end

@@ -49,6 +49,16 @@ test crossings-both-ways {edges come back in time order with their direction} -b
     measure::crossings {0 1 2 3} {0 2 2 0} 1.0
 } -result {0.5 rise 2.5 fall}
 
+# margin to half the rail
+
+test margin-half-rail {the output is held against half the rail, not the whole} -body {
+    measure::half_rail_margin {1.8 0.0 0.9} {1.8 1.8 1.8}
+} -result {0.9 -0.9 0.0}
+
+test margin-length {unequal sample counts fail} -body {
+    measure::half_rail_margin {1.8 0.0} {1.8}
+} -returnCodes error -match glob -result {*2 output samples against 1 rail samples*}
+
 # thresholds
 
 test threshold-fall {falling threshold on a falling ramp} -body {
