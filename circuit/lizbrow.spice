@@ -3,7 +3,7 @@
 .subckt lizbrow VDD VSS SPEED TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RESET_N
 
 * reference
-xstartup VDD VSS PBIAS NBIAS READY SETTLE lizbrow_startup
+xstartup VDD VSS PBIAS VREF READY SETTLE lizbrow_startup
 xbias VDD VSS PBIAS NBIAS lizbrow_self_bias
 xreference VDD VSS PBIAS VREF SETTLE lizbrow_delta_vth
 

@@ -6,7 +6,7 @@ vsup sup 0 DC 1.8 PWL(0 0 10u 1.8 300u 1.8 300.01u 1.5 400u 1.5 400.01u 1.8 500u
 rsup sup vdd 1
 xbias vdd 0 pbias nbias lizbrow_self_bias
 xdelta vdd 0 pbias vref settle lizbrow_delta_vth
-xstart vdd 0 pbias nbias ready settle lizbrow_startup
+xstart vdd 0 pbias vref ready settle lizbrow_startup
 
 * loads
 cwire vref 0 50f

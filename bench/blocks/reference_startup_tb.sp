@@ -8,7 +8,7 @@ vsup sup 0 DC {vfinal} PWL(0 0 {tramp} {vfinal} {tdrop} {vfinal} {tdrop+1u} 0 {t
 rsup sup vdd 1
 xbias vdd 0 pbias nbias lizbrow_self_bias
 xdelta vdd 0 pbias vref settle lizbrow_delta_vth
-xstart vdd 0 pbias nbias ready settle lizbrow_startup
+xstart vdd 0 pbias vref ready settle lizbrow_startup
 
 * loads
 cwire vref 0 50f
@@ -20,13 +20,13 @@ xload 0 ready 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4
 .nodeset v(nbias)=0.27 v(xbias.middle)=0.12 v(vref)=0.6
 
 .control
-save v(vdd) v(vref) v(ready) v(xstart.core_low)
+save v(vdd) v(vref) v(ready) v(xstart.armed)
 
 * 10 us ramp
 op
 set vref_final = "$&v(vref)"
 tran 20n 260u 0 100n uic
-let kick_gate = v(xstart.core_low)
+let kick_gate = v(xstart.armed)
 let ready_half = v(ready) - 0.5*v(vdd)
 let kick_off_us = 0
 if vecmax(kick_gate) gt 0.25
@@ -60,7 +60,7 @@ reset
 op
 set vref_final = "$&v(vref)"
 tran 200n 1.21m 0 200n uic
-let kick_gate = v(xstart.core_low)
+let kick_gate = v(xstart.armed)
 let ready_half = v(ready) - 0.5*v(vdd)
 let kick_off_us = 0
 if vecmax(kick_gate) gt 0.25

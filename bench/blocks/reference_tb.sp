@@ -5,7 +5,7 @@ vsup sup 0 {vdd}
 rsup sup vdd 1
 xbias vdd 0 pbias nbias lizbrow_self_bias
 xdelta vdd 0 pbias vref settle lizbrow_delta_vth
-xstart vdd 0 pbias nbias ready settle lizbrow_startup
+xstart vdd 0 pbias vref ready settle lizbrow_startup
 
 * loads
 cwire vref 0 50f
