@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide lizbrow::measure 1.0
 
 namespace eval ::measure {
-    namespace export read_table column crossings threshold worst trim_search
+    namespace export read_table column crossings threshold miss extrapolate worst trim_search
 }
 
 proc ::measure::is_number {text} {
@@ -169,6 +169,49 @@ proc ::measure::threshold {table edge args} {
     return [list $level $at]
 }
 
+# side of the window that a threshold lies on when its read found no edge
+#   above: the output stayed low (never released up to the top of a falling read, never rose on a rising one)
+#   below: the output stayed high (never fell by the bottom of a falling read, already high on a rising one)
+
+proc ::measure::miss {table edge args} {
+    set options [dict merge {-from -inf -time time -rail v(vdd) -output v(reset_n)} $args]
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not $edge"
+    }
+    set outputs {}
+    set levels {}
+    foreach t [column $table [dict get $options -time]] v [column $table [dict get $options -rail]] \
+            o [column $table [dict get $options -output]] {
+        if {$t >= [dict get $options -from]} {
+            lappend outputs $o
+            lappend levels $v
+        }
+    }
+    if {[llength $outputs] < 2} {
+        error "measure: no samples after [dict get $options -from]"
+    }
+    set high 0
+    set low 0
+    foreach margin [half_rail_margin $outputs $levels] {
+        incr [expr {$margin >= 0 ? "high" : "low"}]
+    }
+    if {$high && $low} {
+        error "measure: the output crosses half the rail but not on a $edge edge"
+    }
+    return [expr {$low ? "above" : "below"}]
+}
+
+# threshold at zero rate from reads at a rate and at half of it, for a lag proportional to the rate
+
+proc ::measure::extrapolate {nominal halved} {
+    foreach value [list $nominal $halved] {
+        if {![is_number $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    expr {2.0 * $halved - $nominal}
+}
+
 proc ::measure::worst {values mode} {
     if {[llength $values] == 0} {
         error "measure: no values to pick from"
@@ -186,8 +229,17 @@ proc ::measure::worst {values mode} {
 }
 
 # code whose falling threshold lies nearest the target
-#   read: command prefix called with a code, returns the falling threshold in V
+#   read: command prefix called with a code, returns the falling threshold in V, or above or below
+#   when it lies outside the rail's range
 #   the threshold must rise with the code
+
+proc ::measure::rank {value} {
+    switch -- $value {
+        below { return -Inf }
+        above { return Inf }
+        default { return $value }
+    }
+}
 
 proc ::measure::trim_search {read target {low 0} {high 31}} {
     set cache [dict create]
@@ -195,7 +247,7 @@ proc ::measure::trim_search {read target {low 0} {high 31}} {
         upvar 1 $cache values
         if {![dict exists $values $code]} {
             set value [{*}$read $code]
-            if {![::measure::is_number $value]} {
+            if {$value ni {above below} && ![::measure::is_number $value]} {
                 error "measure: the read of code $code gave '$value'"
             }
             dict set values $code $value
@@ -205,41 +257,60 @@ proc ::measure::trim_search {read target {low 0} {high 31}} {
 
     set bottom [apply $get $read cache $low]
     set top [apply $get $read cache $high]
-    if {!($top > $bottom)} {
+    if {$bottom eq $top && $bottom in {above below}} {
+        error "measure: the threshold lies $bottom the rail's range at every code from $low to $high, so no code reaches $target V"
+    }
+    if {!([rank $top] > [rank $bottom])} {
         error "measure: the threshold does not rise with the code ($bottom V at $low, $top V at $high)"
     }
 
     # smallest code at or above the target
-    if {$target <= $bottom} {
+    if {$target <= [rank $bottom]} {
         set code $low
-    } elseif {$target > $top} {
+    } elseif {$target > [rank $top]} {
         set code $high
     } else {
         set below $low
         set above $high
         while {$above - $below > 1} {
             set middle [expr {($below + $above) / 2}]
-            if {[apply $get $read cache $middle] >= $target} {
+            if {[rank [apply $get $read cache $middle]] >= $target} {
                 set above $middle
             } else {
                 set below $middle
             }
         }
+        set lower [apply $get $read cache $below]
+        set upper [apply $get $read cache $above]
+        if {$lower eq "below" && $upper eq "above"} {
+            error "measure: no code reads a threshold inside the rail's range near $target V (code $below lies below it, code $above above it)"
+        }
         set code $above
-        if {abs([apply $get $read cache $below] - $target) < abs([apply $get $read cache $above] - $target)} {
+        if {$upper eq "above" || ($lower ne "below" && abs($lower - $target) < abs($upper - $target))} {
             set code $below
         }
     }
 
     set vfall [apply $get $read cache $code]
-    if {$code < $high} {
-        set step [expr {[apply $get $read cache [expr {$code + 1}]] - $vfall}]
-    } else {
-        set step [expr {$vfall - [apply $get $read cache [expr {$code - 1}]]}]
+    set neighbours [expr {$code < $high ? [list [expr {$code + 1}] [expr {$code - 1}]] : [list [expr {$code - 1}]]}]
+    set step {}
+    foreach neighbour $neighbours {
+        if {$neighbour < $low} {
+            continue
+        }
+        set other [apply $get $read cache $neighbour]
+        if {$other ni {above below}} {
+            set step [expr {($other - $vfall) / ($neighbour - $code)}]
+            break
+        }
     }
+    if {$step eq {}} {
+        error "measure: no neighbour of code $code reads inside the rail's range, so its step is unknown"
+    }
+
     set previous {}
     foreach known [lsort -integer [dict keys $cache]] {
-        if {$previous ne {} && [dict get $cache $known] < [dict get $cache $previous]} {
+        if {$previous ne {} && [rank [dict get $cache $known]] < [rank [dict get $cache $previous]]} {
             error "measure: the threshold falls from code $previous to code $known"
         }
         set previous $known

@@ -98,6 +98,62 @@ test threshold-bad-edge {an unknown edge name fails} -body {
     measure::threshold [table triangle.tbl] both
 } -returnCodes error -match glob -result {*rise or fall*}
 
+# side of a missed read
+
+test miss-fall-above {a falling read whose output never released lies above its window} -body {
+    measure::miss [table fall_never_released.tbl] fall
+} -result above
+
+test miss-fall-below {a falling read whose output never fell lies below its window} -body {
+    measure::miss [table fall_never_fell.tbl] fall
+} -result below
+
+test miss-rise-above {a rising read whose output never rose lies above its window} -body {
+    measure::miss [table rise_never_released.tbl] rise
+} -result above
+
+test miss-rise-below {a rising read whose output was high from its start lies below its window} -body {
+    measure::miss [table rise_released_at_start.tbl] rise
+} -result below
+
+test miss-moved {an output that crosses half the rail is no miss} -body {
+    measure::miss [table rising_rail_falling_output.tbl] rise
+} -returnCodes error -match glob -result {*crosses half the rail but not on a rise edge*}
+
+test miss-from {samples before -from are ignored, so a read that opens after the edge lies above} -body {
+    measure::miss [table falling_ramp.tbl] fall -from 84e-6
+} -result above
+
+test miss-no-samples {a window that opens after the last samples fails} -body {
+    measure::miss [table falling_ramp.tbl] fall -from 1e-3
+} -returnCodes error -match glob -result {*no samples after*}
+
+test miss-garbled {a garbled table fails} -body {
+    measure::miss [table garbled.tbl] fall
+} -returnCodes error -match glob -result {*unreadable field*}
+
+# extrapolation to zero rate
+
+test extrapolate-fall {a falling read lagging 2 mV at the rate and 1 mV at half of it} -body {
+    near [measure::extrapolate 1.618 1.619] 1.620 1e-12
+} -result 1
+
+test extrapolate-rise {a rising read leading 3 mV at the rate and 1.5 mV at half of it} -body {
+    near [measure::extrapolate 1.658 1.6565] 1.655 1e-12
+} -result 1
+
+test extrapolate-order {swapped reads move the other way} -body {
+    near [measure::extrapolate 1.619 1.618] 1.617 1e-12
+} -result 1
+
+test extrapolate-garbled {a read that is no number fails} -body {
+    measure::extrapolate 1.618 nan
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+
+test extrapolate-missing {an empty read fails} -body {
+    measure::extrapolate {} 1.618
+} -returnCodes error -match glob -result {*'' is not a number*}
+
 # worst case picks
 
 test worst-max-ascending {largest of two, ascending} -body {
@@ -187,5 +243,72 @@ test trim-read-count {each code is read once} -body {
     set found [measure::trim_search counted 1.62]
     list $::reads [dict size [dict get $found reads]]
 } -result {7 7}
+
+# trim search with codes outside the rail's range (0.8 to 1.98 V)
+
+proc ranged {offset step code} {
+    set level [expr {$offset + $step * $code}]
+    if {$level > 1.98} {
+        return above
+    }
+    if {$level < 0.8} {
+        return below
+    }
+    return $level
+}
+
+test trim-above-range {codes above the range at the top, answer in the middle} -body {
+    set found [measure::trim_search {ranged 1.505 0.02} 1.62]
+    list [dict get $found code] [near [dict get $found error] 0.005 1e-9] [near [dict get $found step] 0.02 1e-9] \
+        [dict get $found reads 31]
+} -result {6 1 1 above}
+
+test trim-below-range {codes below the range at the bottom, answer near the top} -body {
+    set found [measure::trim_search {ranged 0.7 0.035} 1.62]
+    list [dict get $found code] [near [dict get $found error] -0.01 1e-9] [near [dict get $found step] 0.035 1e-9] \
+        [dict get $found reads 0]
+} -result {26 1 1 below}
+
+test trim-both-ranges {codes outside the range at both ends} -body {
+    set found [measure::trim_search {ranged 0.75 0.045} 1.62]
+    list [dict get $found code] [near [dict get $found error] -0.015 1e-9] [dict get $found reads 0] [dict get $found reads 31]
+} -result {19 1 below above}
+
+test trim-step-beside-range {a code beside the range takes its step from its other neighbour} -body {
+    set found [measure::trim_search {ranged 1.5 0.02} 1.975]
+    list [dict get $found code] [near [dict get $found step] 0.02 1e-9] [dict get $found reads 25]
+} -result {24 1 above}
+
+test trim-all-above {every code above the range fails} -body {
+    measure::trim_search {ranged 2.0 0.01} 1.62
+} -returnCodes error -match glob -result {*lies above the rail's range at every code from 0 to 31*}
+
+test trim-all-below {every code below the range fails} -body {
+    measure::trim_search {ranged 0.2 0.01} 1.62
+} -returnCodes error -match glob -result {*lies below the rail's range at every code from 0 to 31*}
+
+proc split_range {code} {
+    expr {$code < 16 ? "below" : "above"}
+}
+
+test trim-no-code-inside {a range that jumps over the rail's range fails} -body {
+    measure::trim_search split_range 1.62
+} -returnCodes error -match glob -result {*no code reads a threshold inside the rail's range*code 15 lies below it, code 16 above it*}
+
+proc above_then_inside {code} {
+    expr {$code == 0 ? "above" : 1.372 + 0.0155 * $code}
+}
+
+test trim-above-below-inside {a code above the range under codes inside it fails} -body {
+    measure::trim_search above_then_inside 1.62
+} -returnCodes error -match glob -result {*does not rise with the code*}
+
+proc inside_then_below {code} {
+    expr {$code == 23 ? "below" : 1.372 + 0.0155 * $code}
+}
+
+test trim-below-above-inside {a code below the range over codes inside it fails} -body {
+    measure::trim_search inside_then_below 1.62
+} -returnCodes error -match glob -result {*falls from code 15 to code 23*}
 
 cleanupTests
