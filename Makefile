@@ -43,7 +43,8 @@ REVIEW_RUNS := \
 	R8.ratecheck.$(TYPICAL) R8.ratecheck.$(SLOW) \
 	R9.delay_codes.$(TYPICAL) R9.delay_codes.$(SLOW) \
 	R10.droop.$(TYPICAL) R10.droop.$(FAST) \
-	R11.tempco.$(TYPICAL) R11.tempco.$(SLOW) R11.tempco.$(FAST)
+	R11.tempco.$(TYPICAL) R11.tempco.$(SLOW) R11.tempco.$(FAST) \
+	R12.ramp_sweep.$(TYPICAL) R12.ramp_sweep.$(SLOW) R12.ramp_sweep.$(FAST)
 
 review: $(addprefix build/review/,$(addsuffix .txt,$(REVIEW_RUNS)))
 

@@ -33,9 +33,15 @@ if {[llength $argv]} {
         set nominal [expr {1.62 + 0.0136 * ($code - 16)}]
         set top [expr {min(1.98, $nominal + 0.18)}]
         set bottom [expr {$nominal - 0.12}]
-        fixture::figure fast_us_code$code [step_delay $code $temp 1 $top $bottom]
-        fixture::figure slow_us_code$code [step_delay $code $temp 0 $top $bottom]
+        set fast [step_delay $code $temp 1 $top $bottom]
+        set slow [step_delay $code $temp 0 $top $bottom]
+        fixture::figure fast_us_code$code $fast
+        fixture::figure slow_us_code$code $slow
+        lappend fasts $fast
+        lappend slows $slow
     }
+    fixture::figure fast_us_max [measure::worst $fasts max]
+    fixture::figure slow_us_max [measure::worst $slows max]
 } else {
     set code [dict get [fixture::trim] code]
     fixture::figure fast_us [step_delay $code $temp 1]

@@ -204,34 +204,106 @@ proc ::fixture::rate {speed} {
     expr {$speed ? 250.0 : 20.0}
 }
 
+# each edge is read again at half the rate in a 10 mV window about the first read and the pair is
+# extrapolated to zero rate, since at ss and 0 C halving 0.25 mV/us still moved the fast read 0.9 mV
+#   -extrapolate 0 keeps the single read where it only places a window or a guard band
+#   -nominal {edge volts} gives reads already made at the rate
+#   -outside mark returns above or below for a threshold outside 0.8 to 1.98 V, else that fails
+
 proc ::fixture::thresholds {name args} {
-    set options [dict merge {-code 16 -temp 27 -speed 1 -fall {} -rise {} -scale 1.0 -settle 150e-6} $args]
+    set options [dict merge {-code 16 -temp 27 -speed 1 -fall {} -rise {} -scale 1.0 -settle 150e-6
+        -extrapolate 1 -nominal {} -outside fail} $args]
+    set scale [dict get $options -scale]
+    set nominal [dict get $options -nominal]
+
+    set windows {}
+    foreach edge {fall rise} {
+        if {[dict get $options -$edge] ne {} && ![dict exists $nominal $edge]} {
+            lassign [dict get $options -$edge] center window
+            dict set windows $edge [list $center [expr {min(1.98, $center + $window)}] [expr {max(0.8, $center - $window)}]]
+        }
+    }
+    set result $nominal
+    if {[dict size $windows]} {
+        set result [dict merge $result [read_windows $name $options $windows $scale]]
+    }
+
+    if {[dict get $options -extrapolate]} {
+        set narrow {}
+        dict for {edge value} $result {
+            if {$value ni {above below}} {
+                dict set narrow $edge [list $value [expr {min(1.98, $value + 0.01)}] [expr {max(0.8, $value - 0.01)}]]
+            }
+        }
+        if {[dict size $narrow]} {
+            set halved [read_windows $name $options $narrow [expr {$scale / 2.0}]]
+            dict for {edge value} [dict get $halved] {
+                if {$value in {above below}} {
+                    error "fixture: $name read the $edge threshold at [dict get $result $edge] V but found it $value the range at half the rate"
+                }
+                set read [dict get $result $edge]
+                dict set result $edge [measure::extrapolate $read $value]
+                dict set result ${edge}_at_rate $read
+                dict set result ${edge}_at_half_rate $value
+            }
+        }
+    }
+
+    foreach edge {fall rise} {
+        if {[dict exists $result $edge] && [dict get $result $edge] in {above below}
+                && [dict get $options -outside] ne "mark"} {
+            error "fixture: $name found the $edge threshold [dict get $result $edge] the rail's range of 0.8 to 1.98 V"
+        }
+    }
+    return $result
+}
+
+# one transient a try, windows as {center top bottom} by edge
+#   a missed edge is widened fourfold on the side it missed, then to the end of the rail's range,
+#   and read there as above or below
+
+proc ::fixture::read_windows {name options windows scale} {
     set speed [dict get $options -speed]
-    set rate [expr {[rate $speed] * [dict get $options -scale]}]
+    set rate [expr {[rate $speed] * $scale}]
     set quick 1e4
 
     # the reference is given time to recover from each quick slew before a window opens
     set recover 50e-6
 
-    for {set attempt 0} {$attempt < 2} {incr attempt} {
-        set widen [expr {$attempt ? 4.0 : 1.0}]
+    set result {}
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
         set segments [list {to 1.8 10e-6} [list hold [dict get $options -settle]]]
+        set level 1.8
+        set fallen 0
         set marks {}
-        if {[dict get $options -fall] ne {}} {
-            lassign [dict get $options -fall] center window
-            set window [expr {$window * $widen}]
-            lappend segments [list slew [expr {min(1.98, $center + $window)}] $quick]
-            lappend segments [list hold $recover]
-            lappend marks fall [end_time [profile $segments]]
-            lappend segments [list slew [expr {$center - $window}] $rate]
-        }
-        if {[dict get $options -rise] ne {}} {
-            lassign [dict get $options -rise] center window
-            set window [expr {$window * $widen}]
-            lappend segments [list slew [expr {$center - $window}] $quick]
-            lappend segments [list hold $recover]
-            lappend marks rise [end_time [profile $segments]]
-            lappend segments [list slew [expr {min(1.98, $center + $window)}] $rate]
+        foreach edge {fall rise} {
+            if {![dict exists $windows $edge]} {
+                continue
+            }
+            lassign [dict get $windows $edge] center top bottom
+
+            # a falling window opens released and a rising one opens reset
+            if {$edge eq "fall"} {
+                set release [expr {min(1.98, $center + 0.08)}]
+                if {$level < $release && $top < $release} {
+                    lappend segments [list slew $release $quick] [list hold $recover]
+                }
+                lappend segments [list slew $top $quick] [list hold $recover]
+                set from [end_time [profile $segments]]
+                lappend segments [list slew $bottom $rate]
+                set fallen 1
+                set level $bottom
+            } else {
+                set reset [expr {max(0.8, $center - 0.08)}]
+                if {!$fallen && $bottom > $reset} {
+                    lappend segments [list slew $reset $quick] [list hold $recover]
+                }
+                lappend segments [list slew $bottom $quick] [list hold $recover]
+                set from [end_time [profile $segments]]
+                lappend segments [list slew $top $rate]
+                set level $top
+            }
+            lappend marks $edge $from [end_time [profile $segments]]
         }
         lappend segments {hold 2e-6}
 
@@ -239,23 +311,36 @@ proc ::fixture::thresholds {name args} {
         set step [expr {$speed ? 1e-6 : 10e-6}]
         set table [run $name -rail [profile $segments] -code [dict get $options -code] \
             -temp [dict get $options -temp] -speed [list 0 $speed] -step $step]
-        set result {}
-        set missed 0
-        foreach {edge from} $marks {
-            if {[catch {measure::threshold $table $edge -from $from} found]} {
-                if {[string match "*never crosses*" $found]} {
-                    set missed 1
-                    break
-                }
+
+        set retry 0
+        foreach {edge from to} $marks {
+            if {![catch {measure::threshold $table $edge -from $from} found]} {
+                dict set result $edge [lindex $found 0]
+                continue
+            }
+            if {![string match "*never crosses*" $found]} {
                 error $found
             }
-            dict set result $edge [lindex $found 0]
+            set side [measure::miss $table $edge -from $from -to $to]
+            lassign [dict get $windows $edge] center top bottom
+            if {($side eq "above" && $top >= 1.98) || ($side eq "below" && $bottom <= 0.8)} {
+                dict set result $edge $side
+                dict unset windows $edge
+                continue
+            }
+            if {$side eq "above"} {
+                set top [expr {$attempt ? 1.98 : min(1.98, $center + 4.0 * ($top - $center))}]
+            } else {
+                set bottom [expr {$attempt ? 0.8 : max(0.8, $center - 4.0 * ($center - $bottom))}]
+            }
+            dict set windows $edge [list $center $top $bottom]
+            set retry 1
         }
-        if {!$missed} {
+        if {!$retry} {
             return $result
         }
     }
-    error "fixture: $name found no $edge edge in a window four times as wide"
+    error "fixture: $name found no edge in windows widened to the rail's range"
 }
 
 # 27 C trim with SPEED high, reads placed by the nominal step and then by the reads so far
@@ -289,8 +374,11 @@ proc ::fixture::read_fall_at_code {code} {
     variable known
     set window [expr {[dict size $known] < 2 ? 0.12 : 0.03}]
     set center [predict $known $code]
-    set vfall [dict get [thresholds trim -code $code -temp 27 -speed 1 -fall [list $center $window]] fall]
-    dict set known $code $vfall
+    set vfall [dict get [thresholds trim -code $code -temp 27 -speed 1 -fall [list $center $window] \
+        -extrapolate 0 -outside mark] fall]
+    if {$vfall ni {above below}} {
+        dict set known $code $vfall
+    }
     return $vfall
 }
 
@@ -298,4 +386,59 @@ proc ::fixture::trim {} {
     variable known [dict create]
     variable target
     measure::trim_search ::fixture::read_fall_at_code $target
+}
+
+# power-up from 0 V to 1.98 V in the given time, held 100 us
+#   hold: highest RESET_N as a share of the rail from 0.8 V up to the rising threshold
+#   release: the last rise of RESET_N through half the rail, after the rail crosses the rising threshold
+#   the rail carries a point every 0.5 us for 120 us after the crossing, so that a coarse step
+#   on a long ramp still places the release finely
+
+proc ::fixture::power_up {name duration rising args} {
+    set options [dict merge {-code 16 -temp 27 -speed 1 -step 0.5e-6} $args]
+    set step [dict get $options -step]
+    set crossing [expr {$duration * $rising / 1.98}]
+    set rail [list 0 0]
+    if {$step > 0.5e-6} {
+        for {set t [expr {$crossing - 20e-6}]} {$t < min($duration, $crossing + 120e-6)} {set t [expr {$t + 0.5e-6}]} {
+            if {$t > 0} {
+                lappend rail $t [expr {1.98 * $t / $duration}]
+            }
+        }
+    }
+    lappend rail $duration 1.98 [expr {$duration + 100e-6}] 1.98
+    set table [run $name -rail $rail -code [dict get $options -code] -temp [dict get $options -temp] \
+        -speed [list 0 [dict get $options -speed]] -step $step -save {v(xdut.vref)}]
+
+    set times [measure::column $table time]
+    set supply [measure::column $table v(vdd)]
+    set output [measure::column $table v(reset_n)]
+    set crossed [lindex [measure::crossings $times $supply $rising] 0]
+    if {$crossed eq {}} {
+        error "fixture: $name never reaches $rising V"
+    }
+    if {[lindex $output end] < 0.8 * [lindex $supply end]} {
+        error "fixture: $name leaves RESET_N at [lindex $output end] V 100 us after the top of the ramp"
+    }
+
+    # an output high from the start has no release edge and is taken as released at once
+    set release [lindex $times 0]
+    foreach {at direction} [measure::crossings $times [measure::half_rail_margin $output $supply] 0.0] {
+        if {$direction eq "rise"} {
+            set release $at
+        }
+    }
+
+    set holds {}
+    set gaps {}
+    foreach t $times v $supply o $output r [measure::column $table v(xdut.vref)] s [measure::column $table v(xdut.sense)] {
+        if {$v >= 0.8 && $t <= $crossed} {
+            lappend holds [expr {100.0 * $o / $v}]
+        }
+        if {$t < $release} {
+            lappend gaps [expr {($r - $s) * 1000}]
+        }
+    }
+    dict create hold_pct [measure::worst $holds max] release_us [expr {($release - $crossed) * 1e6}] \
+        vref_sense_min_mv [measure::worst $gaps min]
 }

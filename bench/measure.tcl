@@ -174,7 +174,7 @@ proc ::measure::threshold {table edge args} {
 #   below: the output stayed high (never fell by the bottom of a falling read, already high on a rising one)
 
 proc ::measure::miss {table edge args} {
-    set options [dict merge {-from -inf -time time -rail v(vdd) -output v(reset_n)} $args]
+    set options [dict merge {-from -inf -to inf -time time -rail v(vdd) -output v(reset_n)} $args]
     if {$edge ni {rise fall}} {
         error "measure: edge must be rise or fall, not $edge"
     }
@@ -182,7 +182,7 @@ proc ::measure::miss {table edge args} {
     set levels {}
     foreach t [column $table [dict get $options -time]] v [column $table [dict get $options -rail]] \
             o [column $table [dict get $options -output]] {
-        if {$t >= [dict get $options -from]} {
+        if {$t >= [dict get $options -from] && $t <= [dict get $options -to]} {
             lappend outputs $o
             lappend levels $v
         }
