@@ -55,3 +55,29 @@ build/review/%.txt:
 		cp -r bench circuit signoff $$copy/; \
 		status=0; (cd $$copy && signoff sim $(CONFIG) $$bench --corner $$corner --samples 0) > $@.part || status=$$?; \
 		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$finding $$bench $$corner: exit $$status"
+
+# crossing corners, each run in its own copy of the tree, then one table (make -j2 crossings)
+CROSS_CONFIG := crossings/lizbrow_crossings.toml
+CROSS_CORNERS := ss_000C_1v71_rclow ss_070C_1v71_rclow ff_000C_1v71_rchigh ff_070C_1v71_rchigh \
+	sf_000C_1v80 sf_027C_1v80 sf_070C_1v80 fs_000C_1v80 fs_027C_1v80 fs_070C_1v80
+CROSS_BLOCKS := reference_block reference_startup comparator_block divider_block schmitt_block
+
+# trim_tempco sets its own temperatures and rail, so one corner of each skew and res-cap pair covers the others
+CROSS_TEMPCO_CORNERS := ss_000C_1v71_rclow ff_070C_1v71_rchigh sf_027C_1v80 fs_027C_1v80
+
+# longest runs first, so that two at a time finish together
+CROSS_RUNS := $(addprefix trim_tempco.,$(CROSS_TEMPCO_CORNERS)) $(addprefix powerup.,$(CROSS_CORNERS)) \
+	$(foreach bench,$(CROSS_BLOCKS),$(addprefix $(bench).,$(CROSS_CORNERS)))
+
+.PHONY: crossings
+
+crossings: $(addprefix build/crossings/,$(addsuffix .txt,$(CROSS_RUNS)))
+	tclsh crossings/collect.tcl build/crossings $(CROSS_CONFIG) build/crossings/table.md
+
+build/crossings/%.txt:
+	@mkdir -p build/crossings/work
+	@set -e; run=$*; bench=$${run%%.*}; corner=$${run#*.}; \
+		copy=build/crossings/work/$*; rm -rf $$copy; mkdir -p $$copy; \
+		cp -r bench circuit crossings $$copy/; \
+		status=0; (cd $$copy && signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0) > $@.part 2>&1 || status=$$?; \
+		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$bench $$corner: exit $$status"
