@@ -1,0 +1,4 @@
+[[spec]]
+name = "ramp_release"
+figure = "powerup.release_us"
+max = "fifty"

@@ -1,0 +1,3 @@
+[[spec]]
+name = "ramp_release"
+figure = "powerup.release_us"
