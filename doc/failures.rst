@@ -54,6 +54,25 @@ READY high through a partial collapse
    (stop bench). READY now also needs a rail-level condition, which forces the settle comparison
    to "not settled" while the rail is low.
 
+Overshoot after the kick at ss and 0 C
+   On a 10 us ramp at ss and 0 C the kick leaves VREF near 0.74 V, and it is still 20 mV high
+   47 us later (reference and start-up decks with the start-up that holds the kick until VREF is
+   proven). Kick devices of L=1, 4 and 12 gave the same curve, because any of them pulls far more
+   than the 0.6 nA of the VREF branch, and the descent after the kick is the branch's own, about
+   0.8 pF of MP4 on about 55 Mohm, near 40 us. Halving the PBIAS decoupling to 100 fF let the core
+   fall back under its live current and VREF approached from 13 mV below, the unsafe side, so it
+   was not kept.
+
+READY as a level through a dip
+   With READY the plain NOR of the dead-VREF level and the settle comparison both ways, a dip from
+   1.8 V to 0.3 V for 0.5 to 20 us that returned to 1.55 V left READY high while VREF had sagged to
+   0.34 to 0.47 V, below SENSE at 1.55 V (0.558 V), at ss and 0 C (dips of 0.5 V too, and of 0.7 V
+   at ff and 70 C). The core current came back intact, so MP4 was nearly off and the settle
+   comparison should have read "charging", but its node slews at one core unit, about 0.15 nA or
+   3 mV/us, while the NOR output simply followed the rail back up. A proof node pulled up by a
+   mirror unit and vetoed by the three detectors did the same, because the dip did not discharge
+   it below its reading level. The dip tests are now rows of the stop bench.
+
 Divider
 -------
 
