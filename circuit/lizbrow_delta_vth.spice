@@ -18,7 +18,7 @@ XMP4_3 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 p
 XMP4_4 SETTLE VSS VREF VREF sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * settle diode
-* six units carry the MP4 current, four more of the same unit in the start-up block compare it with MP3
+* six units carry the MP4 current, seventeen more of the same unit in the start-up block compare it with MP3
 XMN4_0 SETTLE SETTLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4_1 SETTLE SETTLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4_2 SETTLE SETTLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
