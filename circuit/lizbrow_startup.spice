@@ -55,12 +55,13 @@ XMN30 proven dead VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218
 XMN31 proven charging VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN32 proven falling VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * in a dip MP30 conducts backwards and leaves proven near the dipped rail, where it stays after the
-* rail returns because its only pull-up is the core unit; the capacitor keeps the reader's gate from
-* coupling it back up with the rail edge
+* rail returns because its only pull-up is the core unit. The capacitor keeps the reader's gate from
+* coupling it back up with the rail edge.
 XC30 proven VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * ready and armed
-* lvt pull-up against two long nfets puts the trip near 1 V at a 1.55 V rail, well above a proven node left at a 0.7 V dip
+* lvt pull-up against two long nfets puts the trip near 1 V at a 1.55 V rail, well above a proven
+* node left at a 0.7 V dip
 XMP15 armed proven VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN15_0 armed proven reader VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN15_1 reader proven VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
