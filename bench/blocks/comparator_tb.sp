@@ -1,7 +1,7 @@
 * lizbrow comparator and Schmitt stage testbench
 
 .param rail={vdd} speed_high=1 ready_high=1
-.param vref0=0.70 ratio=0.4333
+.param vref0=0.59 ratio=0.4333
 * each case sets the rail and the Thevenin voltage of SENSE as piecewise-linear points
 .param t1=1u t2=2u t3=3u t4=4u t5=5u
 .param r0={rail} r1={rail} r2={rail} r3={rail} r4={rail} r5={rail}
@@ -63,12 +63,12 @@ foreach speed 1 0
   alterparam t4 = $&tD
   let tE = tD + 10u
   alterparam t5 = $&tE
-  alterparam s0 = 0.67
-  alterparam s1 = 0.67
-  alterparam s2 = 0.73
-  alterparam s3 = 0.73
-  alterparam s4 = 0.67
-  alterparam s5 = 0.67
+  alterparam s0 = 0.56
+  alterparam s1 = 0.56
+  alterparam s2 = 0.62
+  alterparam s3 = 0.62
+  alterparam s4 = 0.56
+  alterparam s5 = 0.56
   reset
   let stop = tD + 10u
   let step = ramp/2000
@@ -94,7 +94,7 @@ foreach speed 1 0
   end
 end
 
-* delay from a 130 mV step in SENSE, 75 mV above VREF to 55 mV below, 10 ns edge
+* delay from the 108 mV step in SENSE that 1.8 to 1.5 V gives at a ratio of 0.36, 10 ns edge
 foreach speed 1 0
   if $speed = 1
     let settle = 20u
@@ -114,12 +114,12 @@ foreach speed 1 0
   alterparam t3 = $&tC
   alterparam t4 = $&tD
   alterparam t5 = $&tE
-  alterparam s0 = 0.775
-  alterparam s1 = 0.775
-  alterparam s2 = 0.645
-  alterparam s3 = 0.645
-  alterparam s4 = 0.645
-  alterparam s5 = 0.645
+  alterparam s0 = 0.648
+  alterparam s1 = 0.648
+  alterparam s2 = 0.54
+  alterparam s3 = 0.54
+  alterparam s4 = 0.54
+  alterparam s5 = 0.54
   reset
   let stop = tB + window
   let step = window/5000
@@ -134,7 +134,7 @@ foreach speed 1 0
   end
 end
 
-* tail headroom at a 1.5 V rail, SENSE at 0.43 of the rail
+* tail headroom at a 1.5 V rail, SENSE at 0.36 of the rail
 foreach speed 1 0
   alterparam speed_high = $speed
   alterparam r0 = 1.5
@@ -143,12 +143,12 @@ foreach speed 1 0
   alterparam r3 = 1.5
   alterparam r4 = 1.5
   alterparam r5 = 1.5
-  alterparam s0 = 0.645
-  alterparam s1 = 0.645
-  alterparam s2 = 0.645
-  alterparam s3 = 0.645
-  alterparam s4 = 0.645
-  alterparam s5 = 0.645
+  alterparam s0 = 0.54
+  alterparam s1 = 0.54
+  alterparam s2 = 0.54
+  alterparam s3 = 0.54
+  alterparam s4 = 0.54
+  alterparam s5 = 0.54
   reset
   tran 0.2u 150u 0 0.2u
   let vsd_tail = v(vdd) - v(xcomparator.tail)
@@ -180,12 +180,12 @@ foreach speed 1 0
   alterparam r3 = 0.8
   alterparam r4 = 0.8
   alterparam r5 = 0.8
-  alterparam s0 = 0.68
-  alterparam s1 = 0.68
-  alterparam s2 = 0.68
-  alterparam s3 = 0.68
-  alterparam s4 = 0.68
-  alterparam s5 = 0.68
+  alterparam s0 = 0.57
+  alterparam s1 = 0.57
+  alterparam s2 = 0.57
+  alterparam s3 = 0.57
+  alterparam s4 = 0.57
+  alterparam s5 = 0.57
   reset
   tran 0.5u 660u 0 0.5u
   let out_share = 100*v(out)/v(vdd)
