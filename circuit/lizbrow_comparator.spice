@@ -17,53 +17,52 @@ XMRP ready_n READY VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29
 XMRN ready_n READY VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
-* four copies of the bias device in both modes, so a SPEED change never moves the tail or VREF
-XMT4 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* five copies of the bias device in both modes, so a SPEED change never moves the tail or VREF
 XMT1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
 * well at VDD, since with the well at the tail the lvt pair kept only 0.1 V across it at VREF
-* 0.50 V, fs and 70 C, and a standard-threshold pair left the tail 0.13 V at a 1.5 V rail
-XMIA outa SENSE tail VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMIB outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 0.50 V, fs and 70 C; L=2 so that the swing of the load nodes does not eat the hysteresis
+XMIA outa SENSE tail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMIB outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * hysteresis loads
-* the source resistors hold the loads near 0.1 V of degeneration at the trip, which cuts the
+* cross devices are 1.25 times the diodes in width and in source conductance, so the ratio
+* holds at any current; the source resistors drop about 0.1 V at the trip, which cuts the
 * current error from a threshold mismatch about four times against bare weak-inversion loads
-XMDA1 outa outa loada VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDA2 outa outa loada VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRDA loada VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=96
-XMXA1 outa outb crossa VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXA2 outa outb crossa VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRXA crossa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80
-XMDB1 outb outb loadb VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDB2 outb outb loadb VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRDB loadb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=96
-XMXB1 outb outa crossb VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXB2 outb outa crossb VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRXB crossb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80
+XMDA outa outa loada VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDA loada VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=128
+XMXA outa outb crossa VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2 ad=0.725 as=0.725 pd=5.5 ps=5.5
+XRXA crossa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
+XMDB outb outb loadb VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDB loadb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=128
+XMXB outb outa crossb VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2 ad=0.725 as=0.725 pd=5.5 ps=5.5
+XRXB crossb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
 
 * second stage, slow half
-* scaled copies of the diode loads, a device at a quarter of the width over length on eight
-* times the resistor, so the stage follows the first-stage current and starves with it
-XMSA mirror outa sensea VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSA sensea VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=768
-XMSB mirror outb senseb VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSB senseb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=768
+* scaled copies of the diode loads, an eighth of the width over length on eight times the
+* resistor, so the stage follows the first-stage current and starves with it
+XMSA mirror outa sensea VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.36 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRSA sensea VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1024
+XMSB mirror outb senseb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.36 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRSB senseb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1024
 * twice the load copy, so it wins from the flip point on
-XMO OUT outa drive VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRO drive VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=384
+XMO OUT outa drive VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRO drive VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=512
 
 * second stage, fast half
-* SPEED switches these copies at their drains, four times the slow half
-XMSAF sensea_fast outa sensea_fast_source VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSAF sensea_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=192
-XMSBF senseb_fast outb senseb_fast_source VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSBF senseb_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=192
-XMOF drive_fast outa drive_fast_source VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XROF drive_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=96
+* SPEED switches these copies at their drains, twice the diode current on short gates
+* that add little to the load nodes
+XMSAF sensea_fast outa sensea_fast_source VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSAF sensea_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=64
+XMSBF senseb_fast outb senseb_fast_source VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSBF senseb_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=64
+XMOF drive_fast outa drive_fast_source VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XROF drive_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=32
 XMWA mirror SPEED sensea_fast VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWB mirror SPEED senseb_fast VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWO OUT SPEED drive_fast VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

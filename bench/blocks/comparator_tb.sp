@@ -2,10 +2,10 @@
 
 .param rail={vdd} speed_high=1 ready_high=1
 .param vref0=0.59 ratio=0.4333
-* each case sets the rail and the Thevenin voltage of SENSE as piecewise-linear points
+* each case sets the rail and the Thevenin voltage of SENSE less VREF as piecewise-linear points
 .param t1=1u t2=2u t3=3u t4=4u t5=5u
 .param r0={rail} r1={rail} r2={rail} r3={rail} r4={rail} r5={rail}
-.param s0=0.7 s1=0.7 s2=0.7 s3=0.7 s4=0.7 s5=0.7
+.param s0=0.1 s1=0.1 s2=0.1 s3=0.1 s4=0.1 s5=0.1
 
 * supply
 vsupply supply 0 pwl(0 {r0} {t1} {r1} {t2} {r2} {t3} {r3} {t4} {r4} {t5} {r5})
@@ -18,7 +18,7 @@ rreference reference vref 1meg
 cvref vref 0 50f
 
 * sense input, a compensated divider with a 2.95 Mohm Thevenin resistance
-vtop top 0 pwl(0 {s0/ratio} {t1} {s1/ratio} {t2} {s2/ratio} {t3} {s3/ratio} {t4} {s4/ratio} {t5} {s5/ratio})
+vtop top 0 pwl(0 {(vref0+s0)/ratio} {t1} {(vref0+s1)/ratio} {t2} {(vref0+s2)/ratio} {t3} {(vref0+s3)/ratio} {t4} {(vref0+s4)/ratio} {t5} {(vref0+s5)/ratio})
 rtop top sense 6.8meg
 rbottom sense 0 5.2meg
 ctop top sense 0.38p
@@ -63,12 +63,12 @@ foreach speed 1 0
   alterparam t4 = $&tD
   let tE = tD + 10u
   alterparam t5 = $&tE
-  alterparam s0 = 0.56
-  alterparam s1 = 0.56
-  alterparam s2 = 0.62
-  alterparam s3 = 0.62
-  alterparam s4 = 0.56
-  alterparam s5 = 0.56
+  alterparam s0 = -0.03
+  alterparam s1 = -0.03
+  alterparam s2 = 0.03
+  alterparam s3 = 0.03
+  alterparam s4 = -0.03
+  alterparam s5 = -0.03
   reset
   let stop = tD + 10u
   let step = ramp/2000
@@ -82,13 +82,16 @@ foreach speed 1 0
   meas tran idd_a avg i(vcomparator) from=$&tstart to=$&tmeasure
   let hyst = 1000*(rise_v - fall_v)
   let offset = 1000*(rise_v + fall_v)/2
+  let hyst_rail = hyst/0.36
   let idd = 1e6*idd_a
   if $speed = 1
     echo "hyst_fast_mv = $&hyst"
+    echo "hyst_fast_rail_mv = $&hyst_rail"
     echo "offset_fast_mv = $&offset"
     echo "idd_fast_ua = $&idd"
   else
     echo "hyst_slow_mv = $&hyst"
+    echo "hyst_slow_rail_mv = $&hyst_rail"
     echo "offset_slow_mv = $&offset"
     echo "idd_slow_ua = $&idd"
   end
@@ -114,12 +117,12 @@ foreach speed 1 0
   alterparam t3 = $&tC
   alterparam t4 = $&tD
   alterparam t5 = $&tE
-  alterparam s0 = 0.648
-  alterparam s1 = 0.648
-  alterparam s2 = 0.54
-  alterparam s3 = 0.54
-  alterparam s4 = 0.54
-  alterparam s5 = 0.54
+  alterparam s0 = 0.058
+  alterparam s1 = 0.058
+  alterparam s2 = -0.05
+  alterparam s3 = -0.05
+  alterparam s4 = -0.05
+  alterparam s5 = -0.05
   reset
   let stop = tB + window
   let step = window/5000
@@ -134,7 +137,7 @@ foreach speed 1 0
   end
 end
 
-* tail headroom at a 1.5 V rail, SENSE at 0.36 of the rail
+* tail headroom at a 1.5 V rail, SENSE 50 mV below VREF as at 0.36 of that rail
 foreach speed 1 0
   alterparam speed_high = $speed
   alterparam r0 = 1.5
@@ -143,12 +146,12 @@ foreach speed 1 0
   alterparam r3 = 1.5
   alterparam r4 = 1.5
   alterparam r5 = 1.5
-  alterparam s0 = 0.54
-  alterparam s1 = 0.54
-  alterparam s2 = 0.54
-  alterparam s3 = 0.54
-  alterparam s4 = 0.54
-  alterparam s5 = 0.54
+  alterparam s0 = -0.05
+  alterparam s1 = -0.05
+  alterparam s2 = -0.05
+  alterparam s3 = -0.05
+  alterparam s4 = -0.05
+  alterparam s5 = -0.05
   reset
   tran 0.2u 150u 0 0.2u
   let vsd_tail = v(vdd) - v(xcomparator.tail)
@@ -180,12 +183,12 @@ foreach speed 1 0
   alterparam r3 = 0.8
   alterparam r4 = 0.8
   alterparam r5 = 0.8
-  alterparam s0 = 0.57
-  alterparam s1 = 0.57
-  alterparam s2 = 0.57
-  alterparam s3 = 0.57
-  alterparam s4 = 0.57
-  alterparam s5 = 0.57
+  alterparam s0 = -0.02
+  alterparam s1 = -0.02
+  alterparam s2 = -0.02
+  alterparam s3 = -0.02
+  alterparam s4 = -0.02
+  alterparam s5 = -0.02
   reset
   tran 0.5u 660u 0 0.5u
   let out_share = 100*v(out)/v(vdd)
