@@ -31,38 +31,40 @@ XMIA outa SENSE tail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=4
 XMIB outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * hysteresis loads
+* lvt at a width of four times the length, so the diode side stays 0.15 V under the pair's
+* source at VREF 0.50 V, fs and 70 C
 * cross devices are 1.25 times the diodes in width and in source conductance, so the ratio
-* holds at any current; the source resistors drop about 0.1 V at the trip, which cuts the
+* holds at any current; the source resistors drop about 80 mV at the trip, which cuts the
 * current error from a threshold mismatch about four times against bare weak-inversion loads
-XMDA outa outa loada VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRDA loada VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=128
-XMXA outa outb crossa VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2 ad=0.725 as=0.725 pd=5.5 ps=5.5
-XRXA crossa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
-XMDB outb outb loadb VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRDB loadb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=128
-XMXB outb outa crossb VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2 ad=0.725 as=0.725 pd=5.5 ps=5.5
-XRXB crossb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
+XMDA outa outa loada VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDA loada VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
+XMXA outa outb crossa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRXA crossa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=81.92
+XMDB outb outb loadb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDB loadb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
+XMXB outb outa crossb VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRXB crossb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=81.92
 
 * second stage, slow half
 * scaled copies of the diode loads, an eighth of the width over length on eight times the
 * resistor, so the stage follows the first-stage current and starves with it
-XMSA mirror outa sensea VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.36 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRSA sensea VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1024
-XMSB mirror outb senseb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.36 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRSB senseb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1024
+XMSA mirror outa sensea VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRSA sensea VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=819.2
+XMSB mirror outb senseb VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRSB senseb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=819.2
 * twice the load copy, so it wins from the flip point on
-XMO OUT outa drive VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRO drive VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=512
+XMO OUT outa drive VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRO drive VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=409.6
 
 * second stage, fast half
-* SPEED switches these copies at their drains, twice the diode current on short gates
-* that add little to the load nodes
-XMSAF sensea_fast outa sensea_fast_source VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSAF sensea_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=64
-XMSBF senseb_fast outb senseb_fast_source VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSBF senseb_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=64
-XMOF drive_fast outa drive_fast_source VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XROF drive_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=32
+* SPEED switches these copies at their drains, the diode current on short gates that add
+* little to the load nodes
+XMSAF sensea_fast outa sensea_fast_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSAF sensea_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
+XMSBF senseb_fast outb senseb_fast_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSBF senseb_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
+XMOF drive_fast outa drive_fast_source VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XROF drive_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=51.2
 XMWA mirror SPEED sensea_fast VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWB mirror SPEED senseb_fast VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWO OUT SPEED drive_fast VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
