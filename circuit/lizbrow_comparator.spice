@@ -26,24 +26,25 @@ XMT5 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8
 
 * input pair
 * well at VDD, since with the well at the tail the lvt pair kept only 0.1 V across it at VREF
-* 0.50 V, fs and 70 C; L=2 so that the swing of the load nodes does not eat the hysteresis
-XMIA outa SENSE tail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMIB outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 0.50 V, fs and 70 C; a small gate area, since the gate-to-well capacitance couples rail steps
+* into VREF, and L=2 so that the swing of the load nodes does not eat the hysteresis
+XMIA outa SENSE tail VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMIB outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * hysteresis loads
 * lvt at a width of four times the length, so the diode side stays 0.15 V under the pair's
 * source at VREF 0.50 V, fs and 70 C
-* cross devices are 1.25 times the diodes in width and in source conductance, so the ratio
+* cross devices are 1.2 times the diodes in width and in source conductance, so the ratio
 * holds at any current; the source resistors drop about 80 mV at the trip, which cuts the
 * current error from a threshold mismatch about four times against bare weak-inversion loads
 XMDA outa outa loada VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRDA loada VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
-XMXA outa outb crossa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRXA crossa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=81.92
+XMXA outa outb crossa VSS sky130_fd_pr__nfet_01v8_lvt W=4.8 L=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XRXA crossa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=85.33
 XMDB outb outb loadb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRDB loadb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
-XMXB outb outa crossb VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRXB crossb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=81.92
+XMXB outb outa crossb VSS sky130_fd_pr__nfet_01v8_lvt W=4.8 L=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XRXB crossb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=85.33
 
 * second stage, slow half
 * scaled copies of the diode loads, an eighth of the width over length on eight times the
