@@ -3,13 +3,13 @@
 .subckt lizbrow_comparator VDD VSS VREF SENSE SPEED READY OUT
 
 * bias leg
-* one mirror unit, weak inversion at 100 nA
-XMB pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* four 3.45 Mohm segments set 100 nA at 1.8 V
-XRB1 pbias bias1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=470
-XRB2 bias1 bias2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=470
-XRB3 bias2 bias3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=470
-XRB4 bias3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=470
+* half a mirror unit, weak inversion at 50 nA
+XMB pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four 6.9 Mohm segments set 50 nA at 1.8 V
+XRB1 pbias bias1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
+XRB2 bias1 bias2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
+XRB3 bias2 bias3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
+XRB4 bias3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
 
 * ready gating
 * lvt pull-up keeps ready_n at the rail from 0.8 V
@@ -17,7 +17,7 @@ XMRP ready_n READY VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29
 XMRN ready_n READY VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
-* five copies of the bias device in both modes, so a SPEED change never moves the tail or VREF
+* ten times the bias leg in both modes, so a SPEED change never moves the tail or VREF
 XMT1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,7 +36,7 @@ XMIB outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=1
 * source at VREF 0.50 V, fs and 70 C
 * cross devices are 1.2 times the diodes in width and in source conductance, so the ratio
 * holds at any current; the source resistors drop about 80 mV at the trip, which cuts the
-* current error from a threshold mismatch about four times against bare weak-inversion loads
+* current error from a threshold mismatch about three times against bare weak-inversion loads
 XMDA outa outa loada VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRDA loada VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
 XMXA outa outb crossa VSS sky130_fd_pr__nfet_01v8_lvt W=4.8 L=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
