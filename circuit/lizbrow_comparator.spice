@@ -5,6 +5,9 @@
 * bias leg
 * half a mirror unit, weak inversion at 50 nA
 XMB pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* carries pbias with a rail step, since the resistor's capacitance to the substrate alone
+* starved the tail for microseconds after a fast fall
+XCB pbias VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * four 6.9 Mohm segments set 50 nA at 1.8 V
 XRB1 pbias bias1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
 XRB2 bias1 bias2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
