@@ -20,12 +20,28 @@ XMRP ready_n READY VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29
 XMRN ready_n READY VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
-* ten times the bias leg in both modes, so a SPEED change never moves the tail or VREF
+* ten times the bias leg in both modes
 XMT1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT4 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT5 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* fast tail
+* five more copies double the tail with SPEED high, for the delay at a 1.28 V rail where the
+* resistor leg gives about half its 1.8 V current
+XMSP speed_n SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN speed_n SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the switch gate follows SPEED through about 1 us, so the tail moves its 20 mV slowly and the
+* switched drain empties into the tail without a step that would reach VREF
+XRSS speed_n speed_slow VSS sky130_fd_pr__res_xhigh_po w=0.35 l=800
+XCSS speed_slow VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XMT6 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT7 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT8 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT9 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT10 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTS tail speed_slow tail_fast VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * well at VDD, since with the well at the tail the lvt pair kept only 0.1 V across it at VREF
@@ -61,12 +77,13 @@ XMO OUT outa drive VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.5 ad=0.145 as=0.145
 XRO drive VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=409.6
 
 * second stage, fast half
-* SPEED switches these copies at their drains, the diode current on short gates that add
-* little to the load nodes
-XMSAF sensea_fast outa sensea_fast_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSAF sensea_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
-XMSBF senseb_fast outb senseb_fast_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSBF senseb_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
+* SPEED switches these copies at their drains, on short gates that add little to the load nodes
+* the load copies carry half the diode current and the driver twice it, so OUT starts to fall
+* while the latch is still folding, at about 0.4 of the far side's current
+XMSAF sensea_fast outa sensea_fast_source VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSAF sensea_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=204.8
+XMSBF senseb_fast outb senseb_fast_source VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSBF senseb_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=204.8
 XMOF drive_fast outa drive_fast_source VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XROF drive_fast_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=51.2
 XMWA mirror SPEED sensea_fast VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
