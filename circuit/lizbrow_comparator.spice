@@ -28,19 +28,18 @@ XMT4 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8
 XMT5 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fast tail
-* five more copies double the tail with SPEED high, for the delay at a 1.28 V rail where the
+* two more copies add 0.4 of the tail with SPEED high, for the delay at a 1.28 V rail where the
 * resistor leg gives about 0.6 of its 1.8 V current
+* five copies left the pair 0.1 V at VREF 0.50 V, fs and 70 C, since the load resistors carry the
+* whole tail, and the fast hysteresis fell to 16 mV
 XMSP speed_n SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN speed_n SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the switch gate follows SPEED through about 1 us, so the tail moves its 30 mV slowly and the
+* the switch gate follows SPEED through about 1 us, so the tail moves its 20 mV slowly and the
 * switched drain empties into the tail without a step that would reach VREF
 XRSS speed_n speed_slow VSS sky130_fd_pr__res_xhigh_po w=0.35 l=800
 XCSS speed_slow VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XMT6 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT7 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT8 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT9 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT10 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTS tail speed_slow tail_fast VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
