@@ -19,17 +19,21 @@ XMNC1 cascode cascode NBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 ad=0.29 as=0
 * S1 of 2 keeps MN1 out of strong inversion at the 0.4 uA of ff 70 C
 XMN1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MN2 and MN3 equal, S2/S1 of 137; the shortest lvt channel and the high ratio keep the middle node pole fast at ss 0 C
-XMN2_0 divider_top NBIAS middle VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMN2_1 divider_top NBIAS middle VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMN3_0 middle middle VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMN3_1 middle middle VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* each drawn as eight 6 um fingers with shared diffusions, which halves the junction area on the
+* middle and top nodes, the slowest nodes of the loop after a kick
+XMN2_0 divider_top NBIAS middle VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.35 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN2_1 divider_top NBIAS middle VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.35 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN3_0 middle middle VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.35 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN3_1 middle middle VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.35 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * pbias cascode
 * hides the MN2 drain from PBIAS, so PBIAS keeps under 2 fF to VSS of its own
 XMNC2 PBIAS cascode divider_top VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pbias decoupling
-* 200 fF holds the mirror VSG through rail steps, and it only works if PBIAS has little capacitance to VSS
-XC1 VDD PBIAS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* about 130 fF holds the mirror VSG through rail steps, and it only works if PBIAS has little capacitance to VSS
+* more slows the core's relaxation after a kick at ss 0 C, and much less lets the core drop below
+* its live current while the middle node lags, so VREF would settle from below
+XC1 VDD PBIAS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
 .ends lizbrow_self_bias
