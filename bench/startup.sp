@@ -33,6 +33,10 @@ print vref_forced
 alter Vforce dc=0
 tran 0.1u 210u 0 0.2u
 meas tran vref_fast_ramp find v(xdut.vref) at=210u
+meas tran reset_fast_end find v(reset_n) at=210u
+meas tran rail_fast_end find v(vdd) at=210u
+let reset_fast_pct = 100 * reset_fast_end / rail_fast_end
+print reset_fast_pct
 let error_fast_mv = abs(vref_fast_ramp - tran1.vref_forced) * 1000
 
 alterparam ramp=1m

@@ -93,6 +93,111 @@ Findings
      - row reset_below_trip at every corner (cold start to 1.55 V, partial collapses to 1.0 and 1.3 V, both speeds)
      - margin 19.98% at tt, 19.96% at ss, 19.98% at ff; READY rose at 10.3 us at ss with VREF 120 mV high, never early
 
+Second review
+-------------
+
+A second reading ran the monitor outside its own benches and found the cases below (R12 to R19).
+Each is now a row of signoff/lizbrow.toml or a run named here. Figures are from the schematic,
+from ``signoff sim`` of the named bench at the named corner with the nominal sample unless seeds
+are given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 16 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - run
+     - result today
+   * - R12
+     - high
+     - 8 and 10 ms ramps at ss and 0 C released RESET_N between 0.93 and 1.42 V, because the
+       start-up took a weak-state core for a live one
+     - READY proves VREF itself (a VREF level against one core unit, and MP4 against MP3 both
+       ways); the kick stays on until then
+     - rows ramp_slow_hold and ramp_slow_release (10 ms ramp, both speeds, every corner);
+       reference_ramp and ramp_sweep for 10 us to 100 ms
+     - ramp_slow at ss: hold 1.5e-6 %, release 21.7 us; at tt and ff hold at most 0.0028 % and
+       release at most 12.3 us. On the reference block READY's last rise comes at 0.75 to
+       0.92 V at ss, 0.64 to 0.83 V at tt and 0.51 to 0.73 V at ff over 10 us to 100 ms ramps,
+       with VREF above 0.48 V each time. ramp_sweep on the whole monitor was not run today
+   * - R13
+     - high
+     - at fs and 70 C the input pair kept 0.1 V at VREF 0.50 V, the hysteresis fell to 2 to 3 mV
+       and a 10 us power-up released RESET_N 120 mV below its threshold
+     - lvt loads at W/L 4 on source resistors, a W=5 L=2 pair, and a tail held in both modes
+     - comparator_block with VREF set to 0.50 and 0.68 V; crossings (doc/crossings.rst)
+     - rail hysteresis 33.3 mV fast and 35.4 mV slow at fs 70 C (VREF 0.50 V), 34.1 and
+       33.8 mV at sf 0 C (VREF 0.68 V, with the tail doubled, before the final 1.4 times); tail
+       VSD 0.29 V at a 1.5 V rail at ss
+   * - R14
+     - high
+     - the comparator alone gave 13.6 mV sigma of rail hysteresis over 20 seeds at tt, 11.9 to
+       63.1 mV
+     - load units of 4 um2 and more, ratio 1.2 in width and source resistance
+     - rows comparator_hysteresis_low and comparator_hysteresis_high, 10 seeds at tt and ss
+     - 31.6 to 44.7 mV at tt (sigma 3.4 mV); ss: STOP_CMM
+   * - R15
+     - high
+     - at ss seed 14 the settle comparison balanced at its trip, and RESET_N fell for good 1 to
+       1.5 ms after power-up
+     - two core units against sixteen settle units, and seven against one, so both trips sit far
+       from the settled ratio; READY is held in a node set by one core unit
+     - rows settle_ready_held, settle_charging_margin and _sigma, settle_falling_margin and
+       _sigma (reference_settle, 20 seeds at tt and ss)
+     - smallest ln margin 1.137 at ss (sigma 0.229) and 1.263 at tt (0.167) for the charging
+       trip, 1.355 (0.175) and 1.518 (0.132) for the falling trip, so every seed is at least
+       5.0 sigma from either trip; READY is high 4 ms after power-up on every seed
+   * - R16
+     - high
+     - at ss, SPEED taken low with RESET_N low in the hysteresis band kicked VREF 25 mV and
+       released RESET_N for good
+     - the first-stage tail keeps its current in both modes; SPEED adds two tail copies through a
+       slewed gate (about 5 us) and switches the second stage's fast copies at their drains
+     - comparator_speed at the three corners (live reference, both edges from both states);
+       function cases with SPEED changed both ways from both states
+     - largest VREF move 0.30 mV at ss, 0.34 mV at tt, 0.12 mV at ff, RESET_N moves at most 0.007 %
+       of the rail; function at ss passes every SPEED case and misses only the release time
+       (see function_corners in signoff/pending)
+   * - R17
+     - high
+     - dips to 0.3 to 0.7 V that return below the trip released RESET_N, at ff for up to 0.76 us
+     - READY is held in a node that a dip discharges to the dipped rail and that only a core unit
+       sets again, so every return re-arms the kick and VREF comes back from above
+     - row reset_below_trip (9 dips, both speeds, every corner); the 12-dip reference deck
+     - reference deck, worst VREF - SENSE while READY is high: +12.8 mV at ss, +29.2 mV at tt,
+       +52.7 mV at ff. STOP_ROW
+   * - R18
+     - medium
+     - supply current 2.07 uA slow and 5.17 uA fast at ff 70 C and 1.89 V
+     - the comparator's bias leg halved to 50 nA, and its fast tail cut to 1.4 times the slow one
+     - current at ff_070C_1v89; stretch row current_slow_hot
+     - 2.21 uA slow and 2.82 uA fast at ff 70 C (0.70 and 1.13 uA at tt). The comparator takes
+       0.74 uA slow there; most of the rest is the reference and start-up, about thirteen core
+       units at 95 nA each, which sets VREF and cannot shrink without moving it. current_slow_hot
+       stays missed
+   * - R19
+     - medium
+     - on a 5 mV/us droop the fast mode switches 6 to 11 mV late, and the error budget had no rate
+       term
+     - a rate term in the budget, from the model
+     - the threshold against droop rate is a record of the model, not run yet
+     - not run today
+
+The same reading found three smaller faults. The fast delay at codes 0 and 31 is now the row
+delay_fast_end_codes at every corner (0.848 us at ss with code 0, 0.205 us at ff), the trim search
+takes a code read above or below the rail's range as out of range and goes on (tests in
+tests/measure.test), and bench/ramp.tcl reads the fast thresholds once.
+
+The untrimmed spread was broken down with mismatch on one block at a time (bench mismatch, 20
+seeds at tt). MP2, the single mirror unit of the self-biased generator, gave 38.9 of the 40.5 mV,
+then MP3 8.5 mV, MP1 5.8 mV, the comparator 9.9 mV and the divider 0.9 mV. Building MP1, MP2 and
+MP3 as two by two devices cut the sigma to 17.8 mV, but the 27 extra unit gates on PBIAS slowed
+the settling at ss and the startup row read 2.05 mV against 2 mV, so it was not kept. The stretch
+row untrimmed_sigma reads UNTRIMMED at tt today.
+
 Changes to the plan made during the design
 ------------------------------------------
 
@@ -118,12 +223,15 @@ of their own yet.
      - with MN2's drain on PBIAS the node could not follow a falling rail, VREF sagged about 50 mV
        and RESET_N was released again at 1.5 V during a brown-out
      - reference_ramp; function rows
-   * - PBIAS decoupled to VDD by about 200 fF, and routed beside a VDD shield
-     - holds the mirrors' VSG through rail steps
-     - reference_ramp
-   * - READY also needs a rail-level condition (a pfet threshold over an nfet diode)
-     - in a dip to 1.0 V both settle currents vanish, and READY stayed high
-     - stop bench
+   * - PBIAS decoupled to VDD by about 130 fF (first 200 fF), and routed beside a VDD shield;
+       MN2 and MN3 folded into 6 um fingers with shared diffusions
+     - holds the mirrors' VSG through rail steps; the smaller capacitor and the folded divider
+       nodes shorten the relaxation after the kick at ss while VREF still settles from above
+     - reference_ramp; function at ss
+   * - READY held in a proven node that a dip discharges, in place of the rail-level condition
+     - the rail-level condition could not act in dips to 0.3 to 0.7 V (R17) and let a weak core
+       pass on slow ramps (R12)
+     - stop bench; ramp_slow; reference_settle
    * - trim switches are pfet_01v8 of W=32 L=0.5 with an nfet_01v8_lvt beside them
      - an open pfet_01v8_lvt leaks 210 nA at ff and 70 C against a 150 nA string
      - divider_block at ss and ff
@@ -131,6 +239,11 @@ of their own yet.
      - switching their gates drew 0.7 pF of charge from the 100 nA bias leg, starved the tail and
        flipped the output when SPEED changed near the threshold at ss
      - function at ss_000C_1v71
+   * - the comparator's first-stage tail is the same in both modes, with two more copies through
+       a slewed gate in fast mode; the Schmitt node x has 22 fF to VDD
+     - a SPEED change kicked VREF 21 to 25 mV (R16); OUT floating high through a dip drove RESET_N
+       up on the return edge
+     - comparator_speed; stop bench
    * - threshold reads at 0.25 mV/us (SPEED high) and 0.02 mV/us (SPEED low)
      - halving the planned 1 and 0.04 mV/us still moved the reads by 0.9 and 0.4 mV
      - row read_rate

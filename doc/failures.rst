@@ -73,6 +73,37 @@ READY as a level through a dip
    mirror unit and vetoed by the three detectors did the same, because the dip did not discharge
    it below its reading level. The dip tests are now rows of the stop bench.
 
+Proof node read too low
+   A proof node set by one core unit and read by a standard inverter did not re-arm in any dip
+   (worst VREF - SENSE while READY was high -214.5 mV at ss and 0 C, 0.3 V for 20 us), because the
+   reader's gate coupled the node back up with the rail edge and its trip was only 0.64 to 0.75 V.
+   With 50 fF on the node and a long-nfet reader the 0.3 V dips re-armed, but after a 0.7 V dip
+   the node sat at 0.74 V and still read high (-38.8 mV at ss, -9.7 mV at ff and 70 C). The node
+   now carries 100 fF and is read by an lvt pfet against two stacked long nfets, with a trip of
+   0.93 to 1.29 V at a 1.55 V rail.
+
+Settle comparison at its trip under mismatch
+   With two mirror units against one settle unit the falling trip read about 1.4 instead of 3
+   over seeds at ss, because the settle unit's drain sits at the rail, and one seed tripped at a
+   ratio of 1.005. Widening the comparisons in steps reached 2.7, 3.5 and 3.9 sigma. Two core units
+   against sixteen settle units, and seven against one, keep every seed 5.0 sigma or more from
+   either trip at tt and ss (reference_settle rows).
+
+Late release after power-up at ss (attempts)
+   After any kick the core's excess current relaxes as about tau/t, with tau near 45 us at ss and
+   0 C. PBIAS is not the only slow node: the middle and top nodes of the MN2/MN3 divider, also run
+   by one core unit, lag high after the kick and, once PBIAS has caught up, drag the core below its
+   live current. That is why a smaller PBIAS capacitor alone made VREF approach from below. The
+   attempts, all with MN2 and MN3 folded into 6 um fingers with shared diffusions (about 35 fF less
+   on those nodes), on the function bench at ss_000C_1v71: PBIAS at 112 fF released 53 and 62 us
+   after the rail crossed the rising threshold, with VREF 0.3 mV under final; PBIAS at 72 fF
+   released at 40 and 47 us but VREF approached from 3.9 mV below, which is the unsafe side; PBIAS
+   at 128 fF released at 59 and 68 us with VREF from above and is kept. None meets the 50 us of
+   the function bench, and none brings VREF within 2 mV of final by the rising threshold plus
+   40 us. A diode switched onto PBIAS for a fixed window after the kick came to 8.4 mV at 58 us
+   without undershoot, but only when timed by an ideal source; timed from a node charged by a core
+   unit it did nothing, because the first microsecond after the kick fills that node.
+
 Divider
 -------
 
@@ -94,8 +125,9 @@ MIM edge bias
 Settling at the end codes
    A fixed capacitive ratio matches the resistive ratio only at one code, so SENSE is still 16 to
    24 mV off 150 ns after a rail step at codes 0 and 31, and settles with a time constant of several
-   microseconds. Meeting 0.15 us there needs a capacitor across each trim segment of about 50 pF in
-   all. Open, see signoff/pending.
+   microseconds. Meeting 0.15 us there would need a capacitor across each trim segment of about
+   50 pF in all. The fast delay at codes 0 and 31 is a row of its own (delay_fast_end_codes), and
+   it holds at every corner with the comparator's own delay, so the segments carry no capacitor.
 
 Comparator and output stage
 ---------------------------
@@ -111,7 +143,8 @@ Hysteresis cancelled by drain-induced threshold shift
 
 Hysteresis moving with SPEED
    The latch tips earlier at 100 nA than at 1.2 uA, a 4.5 mV difference. A small cross-coupled
-   device switched in for the slow mode brings it to 1.1 mV.
+   device switched in for the slow mode brought it to 1.1 mV. With the first-stage tail now the same
+   in both modes that device is gone, and the falling threshold moves 1.94 mV with SPEED at ss.
 
 SPEED switched at the mirror gates
    The eleven fast tail copies were switched by their gate line, so turning them on drew their
@@ -130,14 +163,53 @@ SPEED change kicks VREF
    and let SPEED switch the second stage's mirror ratio instead. It moved VREF by under 0.8 mV on a
    SPEED change at every corner, but the slow mode then drew 0.83 uA instead of 0.51 uA and was no
    slower than the fast one, the halved-rate read at ss grew to 1.125 mV and the highest falling
-   threshold at ff came to 1.6498 V, so it was not kept either. Open, see signoff/pending.
+   threshold at ff came to 1.6498 V, so it was not kept either. The comparator now keeps its
+   first-stage tail at ten times a 50 nA bias leg in both modes, with a W=5 L=2 pair, and SPEED
+   adds two tail copies through a slewed gate and switches the second stage's fast copies at their
+   drains. A SPEED edge now moves VREF by at most 0.34 mV (comparator_speed at the three corners).
 
 Late release after power-up at ss
    At ss and 0 C the kick leaves VREF near 0.70 V, and it settles to 0.58 V only 70 to 85 us later.
    With the rail at 1.71 V SENSE is about 0.615 V, so RESET_N is held until VREF has come down,
    67 us after power-up and 78 us after a collapse to 0 V, against the 50 us that the function
-   bench allows. The ramp rows pass, because at 1.98 V SENSE is well above the overshoot. Open, see
-   signoff/pending.
+   bench allows. The ramp rows pass, because at 1.98 V SENSE is well above the overshoot. The
+   attempts on the start-up and core are listed under Reference. Open, see signoff/pending.
+
+Hysteresis loads set by resistors alone
+   Load units on source resistors in the ratio 1.2, with equal device widths, gave only 2.7 to
+   6.4 mV of hysteresis at the rail over 10 seeds at tt. The ratio is now set in both width and
+   resistance (lvt W=4 L=1 diodes against W=4.8 L=1 cross devices, about 80 mV of degeneration),
+   and the hysteresis over seeds is 31 to 45 mV.
+
+Pair headroom at fs and 70 C
+   With standard-threshold loads of W/L 1 the diode node sat within 0.04 V of the tail at VREF
+   0.50 V, and the pair ran in triode with 0.8 mV of hysteresis. lvt loads at W/L 4 hold it, and an
+   L=2 pair keeps the drain-voltage dependence from eating half the hysteresis.
+
+Rail steps through the pair's well
+   A W=20 pair with its well at VDD moved VREF 48 mV on the 1.8 to 1.5 V step, and the fast delay at
+   ss came to 0.76 us. The pair is W=5 L=2 (16 mV). The well at the tail took the code-0 delay to
+   0.97 us but left only 14.6 mV of slow hysteresis at fs and 70 C, so the well stays at VDD.
+
+Fast delay at code 0 at ss
+   With the first-stage tail constant in both modes the code-0 fast delay at ss came to 1.18 us.
+   A doubled fast tail met it (0.67 us) but kicked VREF 2.0 mV through a direct switch, and through
+   a slewed switch it left 15.6 mV of fast hysteresis at fs and 70 C. Two extra tail copies (1.4
+   times) switched in through a 4.6 Mohm and 200 fF slewed gate, with the fast second-stage load
+   copies halved, give 0.848 us with a 0.30 mV VREF kick and a mode change of about 5 us.
+
+False solution in a threshold read
+   A fast read at ss and 0 C once reported RESET_N crossing half rail three times in 70 ns. The
+   simulator had accepted a point after two step cuts in which VREF jumped 0.36 V in 15.6 ns and a
+   Schmitt node read 3.9 V on a 1.63 V rail. The same deck with a 0.1 us maximum step has one clean
+   fall, so the circuit was left as it was and the bench's chatter check stays.
+
+RESET_N on the return edge of a deep dip
+   After a dip to 0.3 or 0.5 V RESET_N sits at the dipped rail, about 0.31 V, and a return in 10 ns
+   passes 0.8 V within 4 ns, before any stage powered by the rail can pull the output down. OUT
+   could also float high through the dip and drive RESET_N up on the return edge (0.31 to 0.42 V
+   at tt). A 22 fF capacitor from the Schmitt node x to VDD removes the drive-up, but RESET_N is
+   still at 34% of the rail at 0.94 V, and 72 fF gave 33%. Open, see signoff/pending.
 
 Benches
 -------
