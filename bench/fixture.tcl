@@ -204,24 +204,49 @@ proc ::fixture::rate {speed} {
     expr {$speed ? 250.0 : 20.0}
 }
 
-# threshold reads on slow rail ramps
+# each edge is read again at half the rate in a 10 mV window about the first read and the pair is
+# extrapolated to zero rate, since at ss and 0 C halving 0.25 mV/us still moved the fast read 0.9 mV
+#   -extrapolate 0 keeps the single read where it only places a window or a guard band
+#   -nominal {edge volts} gives reads already made at the rate
 #   -outside mark returns above or below for a threshold outside 0.8 to 1.98 V, else that fails
 
 proc ::fixture::thresholds {name args} {
     set options [dict merge {-code 16 -temp 27 -speed 1 -fall {} -rise {} -scale 1.0 -settle 150e-6
-        -outside fail} $args]
+        -extrapolate 1 -nominal {} -outside fail} $args]
     set scale [dict get $options -scale]
+    set nominal [dict get $options -nominal]
 
     set windows {}
     foreach edge {fall rise} {
-        if {[dict get $options -$edge] ne {}} {
+        if {[dict get $options -$edge] ne {} && ![dict exists $nominal $edge]} {
             lassign [dict get $options -$edge] center window
             dict set windows $edge [list $center [expr {min(1.98, $center + $window)}] [expr {max(0.8, $center - $window)}]]
         }
     }
-    set result {}
+    set result $nominal
     if {[dict size $windows]} {
-        set result [read_windows $name $options $windows $scale]
+        set result [dict merge $result [read_windows $name $options $windows $scale]]
+    }
+
+    if {[dict get $options -extrapolate]} {
+        set narrow {}
+        dict for {edge value} $result {
+            if {$value ni {above below}} {
+                dict set narrow $edge [list $value [expr {min(1.98, $value + 0.01)}] [expr {max(0.8, $value - 0.01)}]]
+            }
+        }
+        if {[dict size $narrow]} {
+            set halved [read_windows $name $options $narrow [expr {$scale / 2.0}]]
+            dict for {edge value} [dict get $halved] {
+                if {$value in {above below}} {
+                    error "fixture: $name read the $edge threshold at [dict get $result $edge] V but found it $value the range at half the rate"
+                }
+                set read [dict get $result $edge]
+                dict set result $edge [measure::extrapolate $read $value]
+                dict set result ${edge}_at_rate $read
+                dict set result ${edge}_at_half_rate $value
+            }
+        }
     }
 
     foreach edge {fall rise} {
@@ -350,7 +375,7 @@ proc ::fixture::read_fall_at_code {code} {
     set window [expr {[dict size $known] < 2 ? 0.12 : 0.03}]
     set center [predict $known $code]
     set vfall [dict get [thresholds trim -code $code -temp 27 -speed 1 -fall [list $center $window] \
-        -outside mark] fall]
+        -extrapolate 0 -outside mark] fall]
     if {$vfall ni {above below}} {
         dict set known $code $vfall
     }

@@ -3,7 +3,8 @@ source [file join [file dirname [info script]] fixture.tcl]
 set code [dict get [fixture::trim] code]
 set temp [fixture::setting SIGNOFF_TEMP]
 set vdd [fixture::setting SIGNOFF_VDD]
-set thresholds [fixture::thresholds function -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05}]
+set thresholds [fixture::thresholds function -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05} \
+    -extrapolate 0]
 set vfall [dict get $thresholds fall]
 set vrise [dict get $thresholds rise]
 

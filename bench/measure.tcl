@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide lizbrow::measure 1.0
 
 namespace eval ::measure {
-    namespace export read_table column crossings threshold miss worst trim_search
+    namespace export read_table column crossings threshold miss extrapolate worst trim_search
 }
 
 proc ::measure::is_number {text} {
@@ -202,6 +202,15 @@ proc ::measure::miss {table edge args} {
 }
 
 # threshold at zero rate from reads at a rate and at half of it, for a lag proportional to the rate
+
+proc ::measure::extrapolate {nominal halved} {
+    foreach value [list $nominal $halved] {
+        if {![is_number $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    expr {2.0 * $halved - $nominal}
+}
 
 proc ::measure::worst {values mode} {
     if {[llength $values] == 0} {

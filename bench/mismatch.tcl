@@ -67,6 +67,6 @@ foreach {label block} $groups {
 # comparator and output stage on the untrimmed read
 set path [block_netlist {lizbrow_comparator lizbrow_schmitt} comparator]
 set levels [with_netlist $path {
-    fixture::thresholds mismatch_comparator -fall {1.62 0.06}
+    fixture::thresholds mismatch_comparator -fall {1.62 0.06} -extrapolate 0
 }]
 fixture::figure comparator_vfall_v [dict get $levels fall]

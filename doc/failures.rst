@@ -217,11 +217,7 @@ Benches
 Threshold reads lagging the ramp
    Halving the planned read rates of 1 and 0.04 mV/us still moved the typical reads by 0.9 and
    0.4 mV. The reads run at 0.25 and 0.02 mV/us. At ss and 0 C halving the fast rate still moves the
-   falling read by 0.875 mV. Reads extrapolated to zero rate from the rate and its half, which
-   would remove a lag proportional to the rate, still moved 0.911 mV at ss with today's comparator
-   when both rates were halved (0.947 mV for the single read), so most of the change is not such
-   a lag. The extrapolation tripled the simulated time of every read and was taken out again.
-   Open, see signoff/pending.
+   falling read by 0.875 mV, which stays open in signoff/pending.
 
 Quick slews before a read window
    The 10 mV/us slew to the start of a window disturbed the reference at 0 C, so the first thresholds

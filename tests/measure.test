@@ -134,6 +134,26 @@ test miss-garbled {a garbled table fails} -body {
 
 # extrapolation to zero rate
 
+test extrapolate-fall {a falling read lagging 2 mV at the rate and 1 mV at half of it} -body {
+    near [measure::extrapolate 1.618 1.619] 1.620 1e-12
+} -result 1
+
+test extrapolate-rise {a rising read leading 3 mV at the rate and 1.5 mV at half of it} -body {
+    near [measure::extrapolate 1.658 1.6565] 1.655 1e-12
+} -result 1
+
+test extrapolate-order {swapped reads move the other way} -body {
+    near [measure::extrapolate 1.619 1.618] 1.617 1e-12
+} -result 1
+
+test extrapolate-garbled {a read that is no number fails} -body {
+    measure::extrapolate 1.618 nan
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+
+test extrapolate-missing {an empty read fails} -body {
+    measure::extrapolate {} 1.618
+} -returnCodes error -match glob -result {*'' is not a number*}
+
 # worst case picks
 
 test worst-max-ascending {largest of two, ascending} -body {

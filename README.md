@@ -2,10 +2,6 @@
 
 lizbrow is a power-on reset and brown-out monitor for the 1.8 V core rail of SKY130 processor tiles, designed at transistor level on the sky130A PDK. It is powered from the rail that it watches. A resistorless reference sets the trip point: a self-biased MOS voltage divider on nfet_01v8_lvt devices sets a bias current that carries the NMOS threshold, and that current is mirrored into a pfet_01v8 with its gate at VSS, so VREF is its source-gate voltage, a delta-threshold voltage plus PTAT terms. A trimmed res_xhigh_po divider scales the rail down to VREF, and a two-stage comparator with built-in hysteresis drives RESET_N through a Schmitt output stage. RESET_N is low while the rail is below the trip point and high above it. The falling threshold is trimmed to 1.62 V at 27 C by five TRIM pins. SPEED high selects the fast tracking mode and SPEED low the sleep mode.
 
-A start-up block kicks the reference out of its zero-current state and holds the comparator's output low until VREF is proven: VREF above a level set against one core unit, and the current of the VREF branch's pfet diode neither far below nor far above that of its mirror. The proof is held in a node that a dip of the rail discharges, so every recovery from a dip replays the power-up with VREF approaching from above.
-
-A SPEED change is slewed. The comparator's first-stage tail keeps its current in both modes, and SPEED high adds two tail copies through a gate that settles in about 5 us, so a change of mode moves VREF by under 0.4 mV and never moves the output (bench comparator_speed, schematic, at the three corners).
-
 ```
  VDD ──┬──────────────┬───────────────────────────┬───────────────┐
        │              │                           │               │
