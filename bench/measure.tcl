@@ -157,9 +157,14 @@ proc ::measure::threshold {table edge args} {
     set at [lindex $edges 0]
     set level [interpolate $xs $levels $at]
 
-    # the rail must move the same way as the output edge
-    set before [interpolate $xs $levels [expr {max([lindex $xs 0], $at - 0.02 * ([lindex $xs end] - [lindex $xs 0]))}]]
-    set after [interpolate $xs $levels [expr {min([lindex $xs end], $at + 0.02 * ([lindex $xs end] - [lindex $xs 0]))}]]
+    # the rail must move the same way as the output edge, read over the few samples about it so that
+    # a turn of the rail shortly after the edge does not count
+    set index 0
+    while {$index < [llength $xs] - 1 && [lindex $xs $index] < $at} {
+        incr index
+    }
+    set before [lindex $levels [expr {max(0, $index - 3)}]]
+    set after [lindex $levels [expr {min([llength $xs] - 1, $index + 2)}]]
     if {$edge eq "fall" && !($after < $before)} {
         error "measure: the output fell while the rail was not falling"
     }

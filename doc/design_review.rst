@@ -131,14 +131,16 @@ are given.
      - comparator_block with VREF set to 0.50 and 0.68 V; crossings (doc/crossings.rst)
      - rail hysteresis 33.3 mV fast and 35.4 mV slow at fs 70 C (VREF 0.50 V), 34.1 and
        33.8 mV at sf 0 C (VREF 0.68 V, with the tail doubled, before the final 1.4 times); tail
-       VSD 0.29 V at a 1.5 V rail at ss
+       VSD 0.29 V at a 1.5 V rail at ss. The crossings release no corner below its threshold, but
+       at fs 27 and 70 C the start-up locks with the kick on and the monitor stays in reset, and
+       the skew exceeds the trim at sf and fs (doc/crossings.rst, signoff/pending)
    * - R14
      - high
      - the comparator alone gave 13.6 mV sigma of rail hysteresis over 20 seeds at tt, 11.9 to
        63.1 mV
      - load units of 4 um2 and more, ratio 1.2 in width and source resistance
      - rows comparator_hysteresis_low and comparator_hysteresis_high, 10 seeds at tt and ss
-     - 31.6 to 44.7 mV at tt (sigma 3.4 mV); ss: STOP_CMM
+     - 31.4 to 42.4 mV at tt and 29.4 to 40.7 mV at ss in the CI run of this landing (sigma 3.1 to 3.4 mV)
    * - R15
      - high
      - at ss seed 14 the settle comparison balanced at its trip, and RESET_N fell for good 1 to
@@ -168,13 +170,13 @@ are given.
        sets again, so every return re-arms the kick and VREF comes back from above
      - row reset_below_trip (9 dips, both speeds, every corner); the 12-dip reference deck
      - reference deck, worst VREF - SENSE while READY is high: +12.8 mV at ss, +29.2 mV at tt,
-       +52.7 mV at ff. STOP_ROW
+       +52.7 mV at ff. reset_below_trip in the CI run: 19.52 % at ff, -42.0 % at ss and -13.5 % at tt, missed only on the 10 ns return edges of the 0.3 and 0.5 V dips in fast mode (signoff/pending)
    * - R18
      - medium
      - supply current 2.07 uA slow and 5.17 uA fast at ff 70 C and 1.89 V
      - the comparator's bias leg halved to 50 nA, and its fast tail cut to 1.4 times the slow one
      - current at ff_070C_1v89; stretch row current_slow_hot
-     - 2.21 uA slow and 2.82 uA fast at ff 70 C (0.70 and 1.13 uA at tt). The comparator takes
+     - 2.36 uA slow at ff 70 C in the CI run (0.70 uA slow and 1.13 uA fast at tt). The comparator takes
        0.74 uA slow there; most of the rest is the reference and start-up, about thirteen core
        units at 95 nA each, which sets VREF and cannot shrink without moving it. current_slow_hot
        stays missed
@@ -196,7 +198,7 @@ seeds at tt). MP2, the single mirror unit of the self-biased generator, gave 38.
 then MP3 8.5 mV, MP1 5.8 mV, the comparator 9.9 mV and the divider 0.9 mV. Building MP1, MP2 and
 MP3 as two by two devices cut the sigma to 17.8 mV, but the 27 extra unit gates on PBIAS slowed
 the settling at ss and the startup row read 2.05 mV against 2 mV, so it was not kept. The stretch
-row untrimmed_sigma reads UNTRIMMED at tt today.
+row untrimmed_sigma reads 45.6 mV at tt in the CI run of this landing, with the new comparator's larger offset spread.
 
 Changes to the plan made during the design
 ------------------------------------------

@@ -217,7 +217,24 @@ Benches
 Threshold reads lagging the ramp
    Halving the planned read rates of 1 and 0.04 mV/us still moved the typical reads by 0.9 and
    0.4 mV. The reads run at 0.25 and 0.02 mV/us. At ss and 0 C halving the fast rate still moves the
-   falling read by 0.875 mV, which stays open in signoff/pending.
+   falling read by 0.875 mV. Each edge is now read again at half the rate and the pair is
+   extrapolated to zero rate, which would remove a lag proportional to the rate. With today's
+   comparator the extrapolated fast falling read at ss still moves 0.911 mV when both rates are
+   halved (0.947 mV for the single read), so most of the change is not such a lag. Open, see
+   signoff/pending.
+
+Single reads against a slower ramp
+   Single reads at 0.25 mV/us cost a third of the simulated time of the extrapolated pair, and one
+   CI run was made with them. The rising threshold read that way at ss lay 0.4 mV above the level
+   at which the 10 ms power-up ramp (0.2 mV/us) released RESET_N, so ramp_slow_hold counted the
+   release itself and read 100 %. The extrapolated reads were restored.
+
+Rail direction read too far from the edge
+   The threshold read checked that the rail moved the same way as the output by looking 2% of the
+   whole table to each side of the edge. In a read widened to the rail's whole range (36 ms) a fall
+   0.53 ms before the rail turned up read as "the output fell while the rail was not falling", and
+   ramp, ramp_slow and ratecheck stopped at tt. The check now reads the few samples about the edge,
+   with a test on a rail that turns 10 us after the edge.
 
 Quick slews before a read window
    The 10 mV/us slew to the start of a window disturbed the reference at 0 C, so the first thresholds

@@ -94,6 +94,10 @@ test threshold-wrong-rail {an output that falls while the rail rises fails} -bod
     measure::threshold [table rising_rail_falling_output.tbl] fall
 } -returnCodes error -match glob -result {*rail was not falling*}
 
+test threshold-turn-after-edge {a rail that turns up 10 us after the output falls still reads the fall} -body {
+    near [lindex [measure::threshold [table fall_before_turn.tbl] fall] 0] 1.62 0.0011
+} -result 1
+
 test threshold-bad-edge {an unknown edge name fails} -body {
     measure::threshold [table triangle.tbl] both
 } -returnCodes error -match glob -result {*rise or fall*}

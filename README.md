@@ -27,39 +27,43 @@ lizbrow is a power-on reset and brown-out monitor for the 1.8 V core rail of SKY
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from one run of `signoff run signoff/lizbrow.toml` (report in build/signoff/lizbrow/report.json) at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. That run ends SIGNOFF OPEN, because every row it does not meet (marked missed or not built below) is listed in signoff/pending. Nothing is signed off until it ends SIGNOFF PASS.
+Every figure below comes from the schematic (no block is drawn yet) and from the `.ci/run` of this landing on a clean clone (`signoff run signoff/lizbrow.toml`, report in build/signoff/lizbrow/report.json) at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. That run ended SIGNOFF FAIL. It read each threshold once at the read rate, and ramp, ramp_slow and ratecheck stopped at tt on a false rail-direction check. After it the check was made local and the zero-rate extrapolated reads were restored (doc/failures.rst), and ramp at tt, ramp_slow at tt and ss and ratecheck at tt were run again alone; their figures below come from those reruns. The whole run was not repeated. Nothing is signed off until a run ends SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| trim_reach, error at the 27 C code | -10 to 10 mV | -5.2 | -5.1 | -6.0 | met |
-| trim_reach_mismatch, 5 seeds a corner | -10 to 10 mV | 6.5 worst, at ss seed 4 | | | met |
-| threshold_low, 0 to 70 C, both speeds | at least 1.59 V | 1.6108 | 1.6057 | 1.6124 | met |
-| threshold_high, 0 to 70 C, both speeds | at most 1.65 V | 1.6252 | 1.6295 | 1.6367 | met |
-| threshold_low_mismatch, 3 seeds at tt | at least 1.59 V | 1.6106 | | | met |
-| threshold_high_mismatch, 3 seeds at tt | at most 1.65 V | 1.6309 | | | met |
-| hysteresis_low | at least 20 mV | 37.7 | 38.5 | 37.4 | met |
-| hysteresis_high | at most 50 mV | 43.5 | 44.8 | 42.7 | met |
-| delay_fast, 1.8 to 1.5 V step | at most 1 us | 0.234 | 0.273 | 0.143 | met |
-| delay_slow, same step | at most 50 us | 1.62 | 2.13 | 1.05 | met |
-| ripple, lowest RESET_N | at least 80 % | 99.6 | 99.5 | 99.7 | met |
-| ramp_hold, highest RESET_N below the rising threshold | at most 20 % | 0.0005 | 0.0005 | 0.003 | met |
-| ramp_release | at most 50 us | 6.8 | 11.0 | 5.9 | met |
-| current_slow, code 0 | at most 1 uA | 0.509 | | | met (tt only) |
-| current_fast, code 0 | at most 4 uA | 2.86 | | | met (tt only) |
-| function_typical, margin to the 20 and 80 % levels | at least 0 % | 19.9 | | | met (tt only) |
-| function_corners | at least 0 % | 19.9 | -80.0 | 19.7 | missed at ss |
-| startup, VREF against a forced start | at most 2 mV | 0.0002 | 0.90 | 0.0001 | met |
-| model_agreement | -8 to 8 mV | | | | not built |
-| untrimmed_sigma, 20 seeds at tt (stretch) | at most 40 mV | 40.5 | | | missed, stretch |
-| reference_rejection at 100 Hz (stretch) | at least 35 dB | 38.6 | 37.4 | 43.8 | met, stretch |
+| trim_reach, error at the 27 C code | -10 to 10 mV | -5.6 to -6.7 over the corners | | | met |
+| trim_reach_mismatch, 5 seeds a corner | -10 to 10 mV | -6.6 worst, at ff seed 2 | | | met |
+| threshold_low, 0 to 70 C, both speeds | at least 1.59 V | | 1.6078 (lowest) | | met |
+| threshold_high, 0 to 70 C, both speeds | at most 1.65 V | | | 1.6375 (highest) | met |
+| threshold_low_mismatch and _high, 3 seeds at tt | 1.59 to 1.65 V | 1.6126 to 1.6303 | | | met |
+| hysteresis, 0 to 70 C, both speeds | 20 to 50 mV | | 39.8 (highest) | 36.0 (lowest) | met |
+| delay_fast, 1.8 to 1.5 V step | at most 1 us | | 0.401 (worst) | | met |
+| delay_slow, same step | at most 50 us | | 1.96 (worst) | | met |
+| ripple, lowest RESET_N | at least 80 % | | 99.5 (lowest) | | met |
+| ramp_hold and ramp_release | at most 20 %, 50 us | 0.0005 %, 3.3 us (rerun) | 0.0005 %, 6.4 us | 0.0032 %, 2.7 us | met |
+| current_slow, code 0 | at most 1 uA | 0.703 | | | met (tt only) |
+| current_fast, code 0 | at most 4 uA | 1.131 | | | met (tt only) |
+| function_typical | at least 0 % | 19.0 | | | met (tt only) |
+| function_corners | at least 0 % | | -80.0 | | missed at ss, pending |
+| startup, VREF against a forced start | at most 2 mV | | 0.47 (worst) | | met |
+| model_agreement | -8 to 8 mV | | | | not built, pending |
+| untrimmed_sigma, 20 seeds at tt (stretch) | at most 40 mV | 45.6 | | | missed, stretch |
+| reference_rejection at 100 Hz (stretch) | at least 35 dB | | 37.4 (lowest) | | met, stretch |
 
 The project adds rows of its own for cases found in review.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| reset_below_trip, rail stopping at 1.55 V after a cold start and after partial collapses | at least 0 % | 19.98 | 19.96 | 19.98 | met |
-| read_rate, change of a threshold read when the ramp rate is halved | at most 0.5 mV | 0.28 | 0.88 | | missed at ss |
-| droop_edges_min and droop_edges_max, RESET_N edges each way on slow droops | exactly 1 | 1 | | 1 | met |
+| row | limit | result | status |
+|---|---|---|---|
+| reset_below_trip, rail stopping at 1.55 V after a cold start, partial collapses and dips to 0.3 to 0.7 V | at least 0 % | 19.5 at ff, -13.5 at tt, -42.0 at ss | missed on the dip return edges, pending |
+| read_rate, change of a threshold read when the ramp rate is halved | at most 0.5 mV | 0.947 at ss (single reads), 0.911 with the extrapolated reads (separate run) | missed at ss, pending |
+| droop_edges_min and droop_edges_max, tt and ff | exactly 1 | 1 | met |
+| ramp_slow_hold and ramp_slow_release, 10 ms ramp, both speeds | at most 20 %, 50 us | ss 1.7e-6 % and 10.8 us (rerun), ff 0.0028 % and 4.9 us; tt stopped in its slow read on two falling edges | missed at tt, pending |
+| delay_fast_end_codes, codes 0 and 31 | at most 1 us | 0.822 at ss (worst) | met |
+| current_slow_hot, ff 70 C 1.89 V (stretch) | at most 1 uA | 2.36 | missed, stretch |
+| settle margins, 20 seeds at tt and ss | ln margin at least 1, sigma at most 0.25 | 1.137 and 1.355 worst, sigma 0.229 | met |
+| comparator_hysteresis_low and _high, 10 seeds at tt and ss | 20 to 50 mV | 29.4 to 42.4 | met |
+
+The crossing corners outside CI are in doc/crossings.rst.
 
 ## Commands
 
