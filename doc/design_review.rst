@@ -119,8 +119,9 @@ are given.
        ways); the kick stays on until then
      - rows ramp_slow_hold and ramp_slow_release (10 ms ramp, both speeds, every corner);
        reference_ramp and ramp_sweep for 10 us to 100 ms
-     - ramp_slow at ss: hold 1.5e-6 %, release 21.7 us; at tt and ff hold at most 0.0028 % and
-       release at most 12.3 us. On the reference block READY's last rise comes at 0.75 to
+     - ramp_slow at ss: hold 1.7e-6 %, release 10.8 us; at ff 0.0028 % and 4.9 us. At tt the
+       bench stopped in the slow threshold read that places the ramp, on two falling edges of
+       RESET_N 14 us apart (signoff/pending). On the reference block READY's last rise comes at 0.75 to
        0.92 V at ss, 0.64 to 0.83 V at tt and 0.51 to 0.73 V at ff over 10 us to 100 ms ramps,
        with VREF above 0.48 V each time. ramp_sweep on the whole monitor was not run today
    * - R13
