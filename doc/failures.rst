@@ -211,6 +211,13 @@ RESET_N on the return edge of a deep dip
    at tt). A 22 fF capacitor from the Schmitt node x to VDD removes the drive-up, but RESET_N is
    still at 34% of the rail at 0.94 V, and 72 fF gave 33%. Open, see signoff/pending.
 
+Slow-mode chatter on very slow ramps
+   With the comparator of this landing, slow-mode threshold reads at tt at 0.02 and 0.01 mV/us
+   saw RESET_N fall and rise again two to five times, 5 to 150 us apart, while the rail moved
+   under 3 mV (ramp_slow and ratecheck at tt). The spacing is about the time VREF needs to recover
+   from a kick at tt, so a flip of the output may be kicking VREF back across the trip. Not
+   analysed yet. Open, see signoff/pending.
+
 Benches
 -------
 
