@@ -21,7 +21,9 @@ Xload reset_n 0 0 vdd vdd reset_buffered sky130_fd_sc_hd__buf_1
 Xload_cap reset_n 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 .save i(Vrail) v(vdd) v(reset_n) v(xdut.sense) v(xdut.vref)
+.options klu
 .control
+set num_threads=1
 * res_xhigh_po can settle far outside the rails, so such a run prints no figure
 tran 0.1u 500u 0 0.5u
 meas tran idd_fast avg i(Vrail) from=400u to=500u

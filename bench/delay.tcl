@@ -7,7 +7,7 @@ proc step_delay {code temp speed {top 1.8} {bottom 1.5}} {
     set window [expr {$speed ? 10e-6 : 100e-6}]
     set rail [list 0 0 10e-6 $top $start $top [expr {$start + 10e-9}] $bottom [expr {$start + $window}] $bottom]
     set table [fixture::run delay -rail $rail -code $code -temp $temp -speed [list 0 $speed] \
-        -step [expr {$speed ? 20e-9 : 0.2e-6}]]
+        -step [expr {$speed ? 0.1e-6 : 0.2e-6}]]
 
     set times [measure::column $table time]
     set output [measure::column $table v(reset_n)]

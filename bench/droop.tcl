@@ -1,8 +1,9 @@
 source [file join [file dirname [info script]] fixture.tcl]
 
-set code [dict get [fixture::trim] code]
+set found [fixture::trim]
+set code [dict get $found code]
 set temp [fixture::setting SIGNOFF_TEMP]
-set thresholds [fixture::thresholds droop -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05}]
+set thresholds [fixture::thresholds droop -code $code -temp $temp -speed 1 {*}[fixture::places $found]]
 set vfall [dict get $thresholds fall]
 set vrise [dict get $thresholds rise]
 

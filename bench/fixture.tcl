@@ -118,7 +118,9 @@ proc ::fixture::run {name args} {
         {*}[dict get $options -lines] \
         "" \
         ".save [join $vectors { }]" \
+        ".options klu" \
         ".control" \
+        "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran [number [expr {[dict get $options -step] / 4}]] [number $stop] 0 [number [dict get $options -step]]" \
@@ -204,14 +206,16 @@ proc ::fixture::rate {speed} {
     expr {$speed ? 250.0 : 20.0}
 }
 
-# each edge is read again at half the rate in a 10 mV window about the first read and the pair is
+# each edge is read again at half the rate from 5 mV above the first read to 5 mV below, and the pair is
 # extrapolated to zero rate, since at ss and 0 C halving 0.25 mV/us still moved the fast read 0.9 mV
 #   -extrapolate 0 keeps the single read where it only places a window or a guard band
 #   -nominal {edge volts} gives reads already made at the rate
 #   -outside mark returns above or below for a threshold outside 0.8 to 1.98 V, else that fails
+#   -settle is 400 us, since at ss and 0 C VREF still stands 1 mV above its final value 150 us
+#   after power-up and settles with about 50 us, so shorter holds let each read see another VREF
 
 proc ::fixture::thresholds {name args} {
-    set options [dict merge {-code 16 -temp 27 -speed 1 -fall {} -rise {} -scale 1.0 -settle 150e-6
+    set options [dict merge {-code 16 -temp 27 -speed 1 -fall {} -rise {} -scale 1.0 -settle 400e-6
         -extrapolate 1 -nominal {} -outside fail} $args]
     set scale [dict get $options -scale]
     set nominal [dict get $options -nominal]
@@ -232,7 +236,7 @@ proc ::fixture::thresholds {name args} {
         set narrow {}
         dict for {edge value} $result {
             if {$value ni {above below}} {
-                dict set narrow $edge [list $value [expr {min(1.98, $value + 0.01)}] [expr {max(0.8, $value - 0.01)}]]
+                dict set narrow $edge [list $value [expr {min(1.98, $value + 0.005)}] [expr {max(0.8, $value - 0.005)}]]
             }
         }
         if {[dict size $narrow]} {
@@ -346,8 +350,12 @@ proc ::fixture::read_windows {name options windows scale} {
 # 27 C trim with SPEED high, reads placed by the nominal step and then by the reads so far
 
 proc ::fixture::predict {known code} {
-    if {[dict size $known] < 2} {
+    if {[dict size $known] == 0} {
         return [expr {1.62 + 0.0155 * ($code - 16)}]
+    }
+    if {[dict size $known] == 1} {
+        lassign $known known_code level
+        return [expr {$level + 0.0155 * ($code - $known_code)}]
     }
     set codes [lsort -integer [dict keys $known]]
     set below [lindex $codes 0]
@@ -372,7 +380,7 @@ proc ::fixture::predict {known code} {
 
 proc ::fixture::read_fall_at_code {code} {
     variable known
-    set window [expr {[dict size $known] < 2 ? 0.12 : 0.03}]
+    set window [expr {[dict size $known] ? 0.03 : 0.12}]
     set center [predict $known $code]
     set vfall [dict get [thresholds trim -code $code -temp 27 -speed 1 -fall [list $center $window] \
         -extrapolate 0 -outside mark] fall]
@@ -382,10 +390,29 @@ proc ::fixture::read_fall_at_code {code} {
     return $vfall
 }
 
+# a coarse read of code 16 at four times the rate places the walk's start and the first window,
+# and is not one of the search's reads
+
 proc ::fixture::trim {} {
     variable known [dict create]
     variable target
-    measure::trim_search ::fixture::read_fall_at_code $target
+    set coarse [dict get [thresholds trim -code 16 -temp 27 -speed 1 -fall {1.62 0.12} -scale 4 \
+        -extrapolate 0 -outside mark] fall]
+    switch -- $coarse {
+        above { set start 0 }
+        below { set start 31 }
+        default {
+            set start [expr {16 + round(($target - $coarse) / 0.0155)}]
+            dict set known 16 $coarse
+        }
+    }
+    measure::trim_walk ::fixture::read_fall_at_code $target $start
+}
+
+# fast windows about the 27 C trim read, wide enough for the temperature and rate that move it
+proc ::fixture::places {found} {
+    set fall [dict get $found vfall]
+    list -fall [list $fall 0.02] -rise [list [expr {$fall + 0.035}] 0.025]
 }
 
 # power-up from 0 V to 1.98 V in the given time, held 100 us

@@ -246,64 +246,45 @@ proc ::measure::rank {value} {
     }
 }
 
-proc ::measure::trim_search {read target {low 0} {high 31}} {
-    set cache [dict create]
-    set get {{read cache code} {
-        upvar 1 $cache values
-        if {![dict exists $values $code]} {
-            set value [{*}$read $code]
-            if {$value ni {above below} && ![::measure::is_number $value]} {
-                error "measure: the read of code $code gave '$value'"
-            }
-            dict set values $code $value
+proc ::measure::trim_read {read cache_name code} {
+    upvar 1 $cache_name cache
+    if {![dict exists $cache $code]} {
+        set value [{*}$read $code]
+        if {$value ni {above below} && ![is_number $value]} {
+            error "measure: the read of code $code gave '$value'"
         }
-        return [dict get $values $code]
-    }}
-
-    set bottom [apply $get $read cache $low]
-    set top [apply $get $read cache $high]
-    if {$bottom eq $top && $bottom in {above below}} {
-        error "measure: the threshold lies $bottom the rail's range at every code from $low to $high, so no code reaches $target V"
+        dict set cache $code $value
     }
-    if {!([rank $top] > [rank $bottom])} {
-        error "measure: the threshold does not rise with the code ($bottom V at $low, $top V at $high)"
-    }
+    return [dict get $cache $code]
+}
 
-    # smallest code at or above the target
-    if {$target <= [rank $bottom]} {
-        set code $low
-    } elseif {$target > [rank $top]} {
-        set code $high
-    } else {
-        set below $low
-        set above $high
-        while {$above - $below > 1} {
-            set middle [expr {($below + $above) / 2}]
-            if {[rank [apply $get $read cache $middle]] >= $target} {
-                set above $middle
-            } else {
-                set below $middle
-            }
-        }
-        set lower [apply $get $read cache $below]
-        set upper [apply $get $read cache $above]
-        if {$lower eq "below" && $upper eq "above"} {
-            error "measure: no code reads a threshold inside the rail's range near $target V (code $below lies below it, code $above above it)"
-        }
-        set code $above
-        if {$upper eq "above" || ($lower ne "below" && abs($lower - $target) < abs($upper - $target))} {
-            set code $below
-        }
-    }
+# nearer of two neighbouring codes that bracket the target
 
-    set vfall [apply $get $read cache $code]
+proc ::measure::trim_pick {read cache_name target below above} {
+    upvar 1 $cache_name cache
+    set lower [trim_read $read cache $below]
+    set upper [trim_read $read cache $above]
+    if {$lower eq "below" && $upper eq "above"} {
+        error "measure: no code reads a threshold inside the rail's range near $target V (code $below lies below it, code $above above it)"
+    }
+    if {$upper eq "above" || ($lower ne "below" && abs($lower - $target) < abs($upper - $target))} {
+        return $below
+    }
+    return $above
+}
+
+# step to a neighbour read inside the range, and the order of every read
+
+proc ::measure::trim_result {read cache_name target code low high} {
+    upvar 1 $cache_name cache
+    set vfall [trim_read $read cache $code]
     set neighbours [expr {$code < $high ? [list [expr {$code + 1}] [expr {$code - 1}]] : [list [expr {$code - 1}]]}]
     set step {}
     foreach neighbour $neighbours {
         if {$neighbour < $low} {
             continue
         }
-        set other [apply $get $read cache $neighbour]
+        set other [trim_read $read cache $neighbour]
         if {$other ni {above below}} {
             set step [expr {($other - $vfall) / ($neighbour - $code)}]
             break
@@ -321,4 +302,75 @@ proc ::measure::trim_search {read target {low 0} {high 31}} {
         set previous $known
     }
     return [dict create code $code vfall $vfall error [expr {$vfall - $target}] step $step reads $cache]
+}
+
+proc ::measure::trim_search {read target {low 0} {high 31}} {
+    set cache [dict create]
+    set bottom [trim_read $read cache $low]
+    set top [trim_read $read cache $high]
+    if {$bottom eq $top && $bottom in {above below}} {
+        error "measure: the threshold lies $bottom the rail's range at every code from $low to $high, so no code reaches $target V"
+    }
+    if {!([rank $top] > [rank $bottom])} {
+        error "measure: the threshold does not rise with the code ($bottom V at $low, $top V at $high)"
+    }
+
+    # smallest code at or above the target
+    if {$target <= [rank $bottom]} {
+        set code $low
+    } elseif {$target > [rank $top]} {
+        set code $high
+    } else {
+        set below $low
+        set above $high
+        while {$above - $below > 1} {
+            set middle [expr {($below + $above) / 2}]
+            if {[rank [trim_read $read cache $middle]] >= $target} {
+                set above $middle
+            } else {
+                set below $middle
+            }
+        }
+        set code [trim_pick $read cache $target $below $above]
+    }
+    trim_result $read cache $target $code $low $high
+}
+
+# the same choice, reached by a walk from a predicted code, so a good prediction costs two or
+# three reads instead of seven
+#   at an end of the range the far end is read too, so that a range that misses the target fails
+#   as in the search
+
+proc ::measure::trim_walk {read target start {low 0} {high 31}} {
+    set cache [dict create]
+    set code [expr {max($low, min($high, $start))}]
+
+    if {[rank [trim_read $read cache $code]] >= $target} {
+        while {$code > $low && [rank [trim_read $read cache [expr {$code - 1}]]] >= $target} {
+            incr code -1
+        }
+        if {$code > $low} {
+            set code [trim_pick $read cache $target [expr {$code - 1}] $code]
+        } elseif {[trim_read $read cache $low] eq "above"} {
+            set top [trim_read $read cache $high]
+            if {$top eq "above"} {
+                error "measure: the threshold lies above the rail's range at every code from $low to $high, so no code reaches $target V"
+            }
+            error "measure: the threshold does not rise with the code (above V at $low, $top V at $high)"
+        }
+    } else {
+        while {$code < $high && [rank [trim_read $read cache [expr {$code + 1}]]] < $target} {
+            incr code
+        }
+        if {$code < $high} {
+            set code [trim_pick $read cache $target $code [expr {$code + 1}]]
+        } elseif {[trim_read $read cache $high] eq "below"} {
+            set bottom [trim_read $read cache $low]
+            if {$bottom eq "below"} {
+                error "measure: the threshold lies below the rail's range at every code from $low to $high, so no code reaches $target V"
+            }
+            error "measure: the threshold does not rise with the code ($bottom V at $low, below V at $high)"
+        }
+    }
+    trim_result $read cache $target $code $low $high
 }

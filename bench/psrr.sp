@@ -19,6 +19,7 @@ Xload reset_n 0 0 vdd vdd reset_buffered sky130_fd_sc_hd__buf_1
 Xload_cap reset_n 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 .control
+set num_threads=1
 op
 let vref_v = v(xdut.vref)
 let ready_v = v(xdut.ready)

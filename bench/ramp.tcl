@@ -1,10 +1,11 @@
 source [file join [file dirname [info script]] fixture.tcl]
 
-set code [dict get [fixture::trim] code]
+set found [fixture::trim]
+set code [dict get $found code]
 set temp [fixture::setting SIGNOFF_TEMP]
 
 # rising thresholds, the slow window placed by the fast read
-set fast [fixture::thresholds ramp -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05} -extrapolate 0]
+set fast [fixture::thresholds ramp -code $code -temp $temp -speed 1 {*}[fixture::places $found] -extrapolate 0]
 set rising(1) [dict get $fast rise]
 set rising(0) [dict get [fixture::thresholds ramp -code $code -temp $temp -speed 0 -extrapolate 0 \
     -fall [list [dict get $fast fall] 0.01] -rise [list [dict get $fast rise] 0.01]] rise]

@@ -1,11 +1,12 @@
 source [file join [file dirname [info script]] fixture.tcl]
 
-set code [dict get [fixture::trim] code]
+set found [fixture::trim]
+set code [dict get $found code]
 set temp [fixture::setting SIGNOFF_TEMP]
 set durations [expr {[llength $argv] ? $argv : {10e-6 100e-6 1e-3 10e-3 100e-3}}]
 
 # zero-rate rising thresholds, since on a 100 ms ramp 1 mV of threshold is 50 us of release
-set fast [fixture::thresholds ramps -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05}]
+set fast [fixture::thresholds ramps -code $code -temp $temp -speed 1 {*}[fixture::places $found]]
 set rising(1) [dict get $fast rise]
 set rising(0) [dict get [fixture::thresholds ramps -code $code -temp $temp -speed 0 \
     -fall [list [dict get $fast fall] 0.01] -rise [list [dict get $fast rise] 0.01]] rise]

@@ -1,10 +1,11 @@
 source [file join [file dirname [info script]] fixture.tcl]
 
-set code [dict get [fixture::trim] code]
+set found [fixture::trim]
+set code [dict get $found code]
 set temp [fixture::setting SIGNOFF_TEMP]
 
 # each zero-rate read again from half the rates
-set fast [fixture::thresholds ratecheck -code $code -temp $temp -speed 1 -fall {1.62 0.05} -rise {1.655 0.05} \
+set fast [fixture::thresholds ratecheck -code $code -temp $temp -speed 1 {*}[fixture::places $found] \
     -extrapolate 0]
 set errors {}
 foreach speed {1 0} {

@@ -16,7 +16,7 @@ for {set cycle 0} {$cycle < 100} {incr cycle} {
 set stop [expr {$start + 100 * $period}]
 lappend rail [expr {$stop + $edge}] 1.75 [expr {$stop + 1e-6}] 1.75
 
-set table [fixture::run ripple -rail $rail -code $code -temp $temp -speed {0 1} -step 10e-9]
+set table [fixture::run ripple -rail $rail -code $code -temp $temp -speed {0 1} -step 50e-9]
 set lowest {}
 foreach t [measure::column $table time] o [measure::column $table v(reset_n)] v [measure::column $table v(vdd)] {
     if {$t >= $start && $t <= $stop} {

@@ -24,7 +24,9 @@ Vforce force 0 0
 Bforce vdd xdut.nbias I = v(force) * 200n * ((time > 5u) && (time < 15u))
 
 .save v(vdd) v(xdut.vref) v(xdut.sense) v(reset_n)
+.options klu
 .control
+set num_threads=1
 alter Vforce dc=1
 tran 0.1u 210u 0 0.2u
 meas tran vref_forced find v(xdut.vref) at=210u

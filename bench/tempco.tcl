@@ -1,12 +1,13 @@
 source [file join [file dirname [info script]] fixture.tcl]
 
-set code [dict get [fixture::trim] code]
+set found [fixture::trim]
+set code [dict get $found code]
 set temperatures {0 17.5 35 52.5 70}
 
-# fast reads place the slow windows
+# the 27 C read places the fast windows, and fast reads place the slow ones
 foreach temp $temperatures {
     set fast [fixture::thresholds tempco -code $code -temp $temp -speed 1 \
-        -fall {1.62 0.05} -rise {1.655 0.05}]
+        {*}[fixture::places $found]]
     set slow [fixture::thresholds tempco -code $code -temp $temp -speed 0 \
         -fall [list [dict get $fast fall] 0.01] -rise [list [dict get $fast rise] 0.01]]
     foreach speed {fast slow} {

@@ -19,7 +19,9 @@ Xload reset_n 0 0 vdd vdd reset_buffered sky130_fd_sc_hd__buf_1
 Xload_cap reset_n 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 .save v(vdd) v(reset_n) v(xdut.sense)
+.options klu
 .control
+set num_threads=1
 * 0.25 mV/us from 1.72 V, SPEED high
 tran 0.25u 1498u 0 1u
 let margin = v(reset_n) - 0.5 * v(vdd)

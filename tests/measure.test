@@ -315,4 +315,79 @@ test trim-below-above-inside {a code below the range over codes inside it fails}
     measure::trim_search inside_then_below 1.62
 } -returnCodes error -match glob -result {*falls from code 15 to code 23*}
 
+# trim walk from a predicted code
+
+test walk-down-nearest-below {a start above the target walks down to the nearer lower code} -body {
+    set found [measure::trim_walk {linear 1.384 0.0155} 1.62 20]
+    list [dict get $found code] [near [dict get $found error] -0.0035 1e-9] [near [dict get $found step] 0.0155 1e-9]
+} -result {15 1 1}
+
+test walk-up-nearest-above {a start below the target walks up to the nearer upper code} -body {
+    set found [measure::trim_walk {linear 1.376 0.0155} 1.62 10]
+    list [dict get $found code] [near [dict get $found error] 0.0040 1e-9]
+} -result {16 1}
+
+test walk-agrees-with-search {the walk and the search choose the same code from any start} -body {
+    set codes {}
+    foreach offset {1.30 1.372 1.384 1.42 1.5} {
+        foreach start {0 9 16 23 31} {
+            set walked [dict get [measure::trim_walk [list linear $offset 0.0155] 1.62 $start] code]
+            set searched [dict get [measure::trim_search [list linear $offset 0.0155] 1.62] code]
+            if {$walked != $searched} {
+                lappend codes "$offset $start $walked $searched"
+            }
+        }
+    }
+    set codes
+} -result {}
+
+test walk-read-count {a start on the answer costs three reads} -body {
+    set ::reads 0
+    set found [measure::trim_walk counted 1.62 16]
+    list [dict get $found code] $::reads [dict size [dict get $found reads]]
+} -result {16 3 3}
+
+test walk-ends {a target beyond either end gives that end} -body {
+    list [dict get [measure::trim_walk {linear 1.0 0.01} 1.62 16] code] \
+        [dict get [measure::trim_walk {linear 1.7 0.01} 1.62 16] code]
+} -result {31 0}
+
+test walk-swapped-sign {a threshold that falls with the code fails} -body {
+    measure::trim_walk {linear 1.9 -0.0155} 1.62 16
+} -returnCodes error -match glob -result {*falls from code*}
+
+test walk-garbled-read {a read that is no number fails} -body {
+    measure::trim_walk broken 1.62 16
+} -returnCodes error -match glob -result {*gave 'garbled'*}
+
+test walk-above-range {a start above the range walks into it} -body {
+    set found [measure::trim_walk {ranged 1.505 0.02} 1.62 31]
+    list [dict get $found code] [near [dict get $found error] 0.005 1e-9] [dict get $found reads 31]
+} -result {6 1 above}
+
+test walk-below-range {a start below the range walks into it} -body {
+    set found [measure::trim_walk {ranged 0.7 0.035} 1.62 0]
+    list [dict get $found code] [near [dict get $found error] -0.01 1e-9] [dict get $found reads 0]
+} -result {26 1 below}
+
+test walk-all-above {every code above the range fails} -body {
+    measure::trim_walk {ranged 2.0 0.01} 1.62 16
+} -returnCodes error -match glob -result {*lies above the rail's range at every code from 0 to 31*}
+
+test walk-all-below {every code below the range fails} -body {
+    measure::trim_walk {ranged 0.2 0.01} 1.62 16
+} -returnCodes error -match glob -result {*lies below the rail's range at every code from 0 to 31*}
+
+test walk-no-code-inside {a range that jumps over the rail's range fails} -body {
+    measure::trim_walk split_range 1.62 4
+} -returnCodes error -match glob -result {*no code reads a threshold inside the rail's range*code 15 lies below it, code 16 above it*}
+
+test walk-above-below-inside {a start above the range under codes inside it fails} -body {
+    measure::trim_walk above_then_inside 1.62 0
+} -returnCodes error -match glob -result {*does not rise with the code (above V at 0, 1.85* V at 31)*}
+
+test walk-reads-locally {a walk reads only the codes about its start} -body {
+    lsort -integer [dict keys [dict get [measure::trim_walk above_then_inside 1.62 16] reads]]
+} -result {15 16 17}
+
 cleanupTests

@@ -33,7 +33,9 @@ xbuffer reset_n 0 0 vdd vdd buffered sky130_fd_sc_hd__buf_1
 
 .save v(vdd) v(sense) v(vref) v(reset_n)
 
+.options klu
 .control
+set num_threads=1
 * reads at 0.1 mV/us with SPEED high and 0.02 mV/us with SPEED low
 foreach speed 1 0
   if $speed = 1

@@ -32,7 +32,9 @@ xbuffer reset_n 0 0 vdd vdd buffered sky130_fd_sc_hd__buf_1
 
 .save v(vdd) v(vref) v(sense) v(reset_n) v(ready)
 
+.options klu
 .control
+set num_threads=1
 * the first run finds the settled VREF, where SENSE then parks
 alterparam start = 0.59
 reset

@@ -41,7 +41,9 @@ xload buffered 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 .save v(vdd) v(sense) v(vref) v(out) v(reset_n) i(vcomparator) v(xcomparator.tail)
 .save @m.xcomparator.xmia.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcomparator.xmib.msky130_fd_pr__pfet_01v8_lvt[id]
 
+.options klu
 .control
+set num_threads=1
 * hysteresis and offset from a triangle of +/-30 mV about VREF, then supply current at the top
 * reads run at 0.25 mV/us fast and 0.01 mV/us slow, a quarter of the usual rate, because the fold of the hysteresis latch is slow near its trip point
 foreach speed 1 0

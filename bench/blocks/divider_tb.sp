@@ -23,7 +23,9 @@ Xdivider vdd vss trim4 trim3 trim2 trim1 trim0 sense lizbrow_divider
 * comparator input, 100 fF with the model's edge bias
 Xload sense vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
+.options klu
 .control
+set num_threads=1
 * tight tolerances, the ratio is wanted to 1e-5
 option reltol = 1e-6 vntol = 1e-9
 * reference at tt and 27 C less half the input hysteresis

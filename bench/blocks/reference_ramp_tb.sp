@@ -17,7 +17,9 @@ xload 0 ready 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4
 
 .nodeset v(nbias)=0.27 v(xbias.middle)=0.12 v(vref)=0.6
 
+.options klu
 .control
+set num_threads=1
 save v(vref) v(vdd)
 
 * dc line, fitted by a quadratic through 1.45, 1.625 and 1.8 V

@@ -21,7 +21,9 @@ xload_step buffered_step 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 .save v(vdd) v(in) v(reset_n) v(step) v(reset_step)
 
+.options klu
 .control
+set num_threads=1
 * highest RESET_N as a share of the rail from 0.8 V up, for each pull and ramp
 foreach pull 1 0
   foreach ramp 10u 1m
