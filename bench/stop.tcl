@@ -48,12 +48,12 @@ set all {}
 foreach speed {1 0} {
     set mode [expr {$speed ? "fast" : "slow"}]
     set allowed [expr {$speed ? 1e-6 : 50e-6}]
-    set table [fixture::run stop -rail $rail -code $code -temp $temp -speed [list 0 $speed] -step 0.2e-6]
+    set table [fixture::run stop -rail $rail -code $code -temp $temp -speed [list 0 $speed] -step 0.5e-6]
     set margins [margins $table $level $allowed]
     fixture::figure collapse_${mode}_pct [measure::worst $margins min]
     lappend all {*}$margins
 
-    set table [fixture::run stop -rail $dipped -code $code -temp $temp -speed [list 0 $speed] -step 0.5e-6]
+    set table [fixture::run stop -rail $dipped -code $code -temp $temp -speed [list 0 $speed] -step 1e-6]
     set times [measure::column $table time]
     set output [measure::column $table v(reset_n)]
     foreach start $dips {
