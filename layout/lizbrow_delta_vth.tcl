@@ -1,0 +1,178 @@
+set cell lizbrow_delta_vth
+file mkdir build/layout
+cd build/layout
+file delete {*}[glob -nocomplain $cell.mag ${cell}_*.mag]
+
+# paint and via helpers, in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# one generated device a subcell, placed by its origin
+proc device {name kind params} {
+    global cell
+    load ${cell}_$name -silent
+    box values 0 0 0 0
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
+    save ${cell}_$name
+    load $cell -silent
+}
+
+proc place {name x y {orient ""}} {
+    global cell
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {$orient eq ""} {
+        getcell ${cell}_$name child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell ${cell}_$name $orient child 0 0 parent ${x}um ${y}um
+    }
+}
+
+# metal2 stub from a via1 at (x, y) to the net's metal3 track
+proc stub {x y net} {
+    global track
+    set ty [dict get $track $net]
+    via1 $x $y
+    rect m2 [expr {$x - 0.13}] [expr {min($y, $ty)}] [expr {$x + 0.13}] [expr {max($y, $ty)}]
+    via2 $x $ty
+}
+
+proc ring {kind x1 y1 x2 y2 side} {
+    box values [expr {($x1 + $x2) / 2.0}]um [expr {($y1 + $y2) / 2.0}]um [expr {($x1 + $x2) / 2.0}]um [expr {($y1 + $y2) / 2.0}]um
+    if {$kind eq "n"} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    set params [dict merge $sky130::ruleset $types [list full_metal 1 via$side 100]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+}
+
+load $cell -silent
+tech unlock *
+
+# channel tracks, PBIAS between two VDD tracks as in the self-bias block
+set track [dict create VDD 0 PBIAS -1 shield -2 VREF -3 SETTLE -4 VSS -5]
+
+# devices
+device mirror sky130_fd_pr__pfet_01v8_lvt {w 0.5 l 2 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device threshold sky130_fd_pr__pfet_01v8 {w 40 l 0.5 nf 5 guard 0 topc 1 botc 0 full_metal 1}
+device settle sky130_fd_pr__nfet_01v8_lvt {w 2 l 2 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device filter sky130_fd_pr__cap_mim_m3_1 {w 4 l 4}
+
+# mirror row at the left edge, at the height of the self-bias mirror row so the two wells abut
+set py 2.115
+set units {dummy VREF VREF VREF VREF dummy}
+set pfirst 2.24
+foreach drain $units k {0 1 2 3 4 5} {
+    set x [expr {$pfirst + 3.0 * $k}]
+    place mirror $x $py
+    if {$drain eq "dummy"} {
+        foreach sx [list [expr {$x - 1.145}] $x [expr {$x + 1.145}]] sy [list [expr {$py - 0.18}] [expr {$py + 0.39}] [expr {$py - 0.18}]] {
+            stub $sx $sy VDD
+        }
+    } else {
+        stub [expr {$x - 1.145}] [expr {$py - 0.18}] VDD
+        stub [expr {$x + 1.145}] [expr {$py - 0.18}] $drain
+        stub $x [expr {$py + 0.39}] PBIAS
+    }
+}
+set plast [expr {$pfirst + 3.0 * ([llength $units] - 1)}]
+set pring [list [expr {$pfirst - 1.975}] [expr {$py - 1.115}] [expr {$plast + 1.975}] [expr {$py + 1.24}]]
+ring n {*}$pring gb
+stub [expr {$pfirst - 1.8}] [expr {$py - 1.115}] VDD
+# the mirror well runs on under the VDD and PBIAS tracks, so PBIAS faces VDD rather than the substrate
+rect nwell 0 -2.6 [expr {[lindex $pring 2] + 0.265}] [lindex $pring 1]
+
+# mp4 as five 40 um fingers with shared diffusions, sources on VREF, in its own well tied to VREF
+# narrower fingers change the model's width terms and moved VREF by -4 mV at tt, so the schematic's width is kept
+set tx 24.5
+set tbottom 1.685
+place threshold $tx [expr {$tbottom + 20.18}]
+for {set i 0} {$i <= 5} {incr i} {
+    stub [expr {$tx + 0.79 * ($i - 2.5)}] [expr {$tbottom + 0.25}] [expr {$i % 2 ? "SETTLE" : "VREF"}]
+}
+set tgate [expr {$tbottom + 40.32}]
+rect m1 [expr {$tx - 1.81}] [expr {$tgate - 0.115}] [expr {$tx + 2.85}] [expr {$tgate + 0.115}]
+stub [expr {$tx + 2.72}] $tgate VSS
+set tring [list [expr {$tx - 3.12}] 1.0 [expr {$tx + 3.32}] [expr {$tgate + 0.85}]]
+ring n {*}$tring gb
+stub [expr {$tx - 2.7}] 1.0 VREF
+
+# settle diode row: dummy, six MN4 units, dummy
+set ny -7.125
+set units {dummy SETTLE SETTLE SETTLE SETTLE SETTLE SETTLE dummy}
+foreach drain $units k {0 1 2 3 4 5 6 7} {
+    set x [expr {$pfirst + 3.0 * $k}]
+    place settle $x [expr {$ny - 0.845}]
+    if {$drain eq "dummy"} {
+        set drain VSS
+    }
+    stub [expr {$x - 1.145}] [expr {$ny - 0.2}] VSS
+    stub [expr {$x + 1.145}] [expr {$ny - 0.2}] $drain
+    stub $x [expr {$ny + 0.275}] $drain
+}
+set nlast [expr {$pfirst + 3.0 * ([llength $units] - 1)}]
+set nring [list [expr {$pfirst - 1.975}] [expr {$ny - 2.685}] [expr {$nlast + 1.975}] [expr {$ny + 1.125}]]
+ring p {*}$nring gt
+stub [expr {$nlast + 1.8}] [expr {$ny + 1.125}] VSS
+
+# output filter, bottom plate on VSS
+set cx 32.5
+set cy -5.0
+place filter $cx $cy
+rect m4 [expr {$cx - 4.5}] -3.3 [expr {$cx - 2.0}] -2.7
+via3 [expr {$cx - 4.3}] -3
+
+# tracks
+set left 0
+set right [expr {[lindex $pring 2] + 0.265}]
+foreach net {VDD PBIAS shield} {
+    set ty [dict get $track $net]
+    rect m3 $left [expr {$ty - 0.25}] $right [expr {$ty + 0.25}]
+}
+rect m2 [expr {$right - 0.6}] -2.2 [expr {$right - 0.2}] 0.2
+via2 [expr {$right - 0.4}] 0
+via2 [expr {$right - 0.4}] -2
+foreach net {VREF SETTLE} {
+    set ty [dict get $track $net]
+    rect m3 [expr {$left + 0.5}] [expr {$ty - 0.25}] [expr {$cx - 4.07}] [expr {$ty + 0.25}]
+}
+rect m3 [expr {$left + 0.5}] -5.25 $cx -4.75
+
+# ports on the tracks
+foreach net {VDD VSS PBIAS VREF SETTLE} index {1 2 3 4 5} {
+    set ty [dict get $track $net]
+    box values [expr {$left + 0.6}]um [expr {$ty - 0.2}]um [expr {$left + 0.9}]um [expr {$ty + 0.2}]um
+    label $net c m3
+    port make $index
+}
+
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "drc count: [drc list count total]"
+puts [drc listall why]
+save $cell
+gds write $cell.gds
+quit -noprompt
