@@ -103,20 +103,20 @@ stub [expr {$pfirst - 1.8}] [expr {$py - 1.115}] VDD
 # the mirror well runs on under the VDD and PBIAS tracks, so PBIAS faces VDD rather than the substrate
 rect nwell 0 -2.6 [expr {[lindex $pring 2] + 0.265}] [lindex $pring 1]
 
-# mp4 as five 40 um fingers with shared diffusions, sources on VREF, in its own well tied to VREF
+# mp4 as five 40 um fingers with shared diffusions, turned to lie along the channel
 # narrower fingers change the model's width terms and moved VREF by -4 mV at tt, so the schematic's width is kept
-set tx 24.5
-set tbottom 1.685
-place threshold $tx [expr {$tbottom + 20.18}]
+# sources on VREF, in its own well tied to VREF
+set tx 42.4
+set tcentre 3.805
+place threshold $tx $tcentre 90
 for {set i 0} {$i <= 5} {incr i} {
-    stub [expr {$tx + 0.79 * ($i - 2.5)}] [expr {$tbottom + 0.25}] [expr {$i % 2 ? "SETTLE" : "VREF"}]
+    stub [expr {$tx - 19.6 + 0.8 * $i}] [expr {$tcentre - 0.79 * ($i - 2.5)}] [expr {$i % 2 ? "SETTLE" : "VREF"}]
 }
-set tgate [expr {$tbottom + 40.32}]
-rect m1 [expr {$tx - 1.81}] [expr {$tgate - 0.115}] [expr {$tx + 2.85}] [expr {$tgate + 0.115}]
-stub [expr {$tx + 2.72}] $tgate VSS
-set tring [list [expr {$tx - 3.12}] 1.0 [expr {$tx + 3.32}] [expr {$tgate + 0.85}]]
+rect m1 [expr {$tx + 20.025}] 1.5 [expr {$tx + 20.255}] [expr {$tcentre + 1.81}]
+stub [expr {$tx + 20.14}] 1.6 VSS
+set tring [list [expr {$tx - 21.0}] 1.0 [expr {$tx + 21.0}] [expr {$tcentre + 2.805}]]
 ring n {*}$tring gb
-stub [expr {$tx - 2.7}] 1.0 VREF
+stub [expr {$tx - 20.5}] 1.0 VREF
 
 # settle diode row: dummy, six MN4 units, dummy
 set ny -7.125
@@ -157,7 +157,7 @@ foreach net {VREF SETTLE} {
     set ty [dict get $track $net]
     rect m3 [expr {$left + 0.5}] [expr {$ty - 0.25}] [expr {$cx - 4.07}] [expr {$ty + 0.25}]
 }
-rect m3 [expr {$left + 0.5}] -5.25 $cx -4.75
+rect m3 [expr {$left + 0.5}] -5.25 [expr {[lindex $tring 2] + 0.2}] -4.75
 
 # ports on the tracks
 foreach net {VDD VSS PBIAS VREF SETTLE} index {1 2 3 4 5} {
