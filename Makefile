@@ -21,7 +21,7 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config; \
