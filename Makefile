@@ -85,25 +85,27 @@ build/crossings/%.txt:
 		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$bench $$corner: exit $$status"
 
 # drawn blocks, written to build/layout
-LAYOUT_BLOCKS := lizbrow_self_bias lizbrow_delta_vth
+# lizbrow_comparator.tcl draws only the input pair so far, as the cell lizbrow_comparator_pair
+LAYOUT_SCRIPTS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator
+LAYOUT_CELLS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator_pair
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-plots
 
 layout:
 	@mkdir -p build/layout
-	@set -e; for block in $(LAYOUT_BLOCKS); do \
-		$(MAGIC) layout/$$block.tcl > build/layout.$$block.log 2>&1 < /dev/null || { cat build/layout.$$block.log; exit 1; }; \
-		grep "drc count" build/layout.$$block.log; \
-		grep -q "drc count: 0" build/layout.$$block.log; \
-		test -s build/layout/$$block.gds; \
+	@set -e; for script in $(LAYOUT_SCRIPTS); do \
+		$(MAGIC) layout/$$script.tcl > build/layout.$$script.log 2>&1 < /dev/null || { cat build/layout.$$script.log; exit 1; }; \
+		echo "$$script: `grep "drc count" build/layout.$$script.log`"; \
+		grep -q "drc count: 0" build/layout.$$script.log; \
 	done; \
+	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds; done; \
 	$(MAGIC) layout/abutment.tcl > build/layout.abutment.log 2>&1 < /dev/null; \
 	grep "abutment drc count" build/layout.abutment.log; \
 	grep -q "abutment drc count: 0" build/layout.abutment.log
 
 # plots of the drawn blocks in doc/layout
 layout-plots: layout
-	@set -e; for block in $(LAYOUT_BLOCKS); do \
-		klayout -zz -rd gds=build/layout/$$block.gds -rd png=doc/layout/$$block.png -r layout/plot.py; \
+	@set -e; for cell in $(LAYOUT_CELLS); do \
+		klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/layout/$$cell.png -r layout/plot.py; \
 	done
