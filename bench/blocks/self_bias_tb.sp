@@ -6,7 +6,7 @@ Xbias vdd 0 pbias nbias lizbrow_self_bias
 * top-level PBIAS wire, returned to the VDD shield
 Cwire_pbias pbias vdd 10f
 
-* kick: 200 nA into NBIAS from 5 to 15 us, as the start-up block's kick does
+* kick of 200 nA into NBIAS from 5 to 15 us, the forced start of bench/startup.sp
 Ikick 0 nbias pulse(0 200n 5u 100n 100n 10u 1)
 
 .control
