@@ -104,6 +104,11 @@ Late release after power-up at ss (attempts)
    without undershoot, but only when timed by an ideal source; timed from a node charged by a core
    unit it did nothing, because the first microsecond after the kick fills that node.
 
+Finger width against the model's width bins
+   MN2 and MN3 were simulated as single 48 um devices and drawn as eight 6 um fingers. The 6 um
+   fingers take other width terms of the model and carry 8% less current at tt, which moved VREF
+   by -2.7 mV in the extracted block. The schematic now lists the fingers as drawn.
+
 Divider
 -------
 
@@ -209,7 +214,15 @@ RESET_N on the return edge of a deep dip
    passes 0.8 V within 4 ns, before any stage powered by the rail can pull the output down. OUT
    could also float high through the dip and drive RESET_N up on the return edge (0.31 to 0.42 V
    at tt). A 22 fF capacitor from the Schmitt node x to VDD removes the drive-up, but RESET_N is
-   still at 34% of the rail at 0.94 V, and 72 fF gave 33%. Open, see signoff/pending.
+   still at 34% of the rail at 0.94 V, and 72 fF gave 33%. An nfet on RESET_N whose gate a 50 fF
+   capacitor couples to VDD changed nothing (-12.3% at tt, -23.7% at ss), since it only turns on
+   as the rail passes 0.8 V. The output stage now stores the rail's level on a 200 fF node through
+   an lvt diode, and a pfet from that node, gated by VDD, drives two nfets that hold IN and RESET_N
+   low whenever the rail falls a threshold under it. RESET_N is then at 0 V through the whole dip
+   and the return. A first version with 50 fF of memory and 60 fF of leak gate area lost the race
+   at ss (-42%), because the falling rail coupled the clamp node to -0.45 V and the memory shared
+   its charge away. reset_below_trip now reads 19.85% at tt, 19.84% at ss and 19.76% at ff
+   (``signoff sim`` stop, schematic).
 
 Slow-mode chatter on very slow ramps
    With the comparator of this landing, slow-mode threshold reads at tt at 0.02 and 0.01 mV/us
@@ -223,12 +236,14 @@ Benches
 
 Threshold reads lagging the ramp
    Halving the planned read rates of 1 and 0.04 mV/us still moved the typical reads by 0.9 and
-   0.4 mV. The reads run at 0.25 and 0.02 mV/us. At ss and 0 C halving the fast rate still moves the
-   falling read by 0.875 mV. Each edge is now read again at half the rate and the pair is
-   extrapolated to zero rate, which would remove a lag proportional to the rate. With today's
-   comparator the extrapolated fast falling read at ss still moves 0.911 mV when both rates are
-   halved (0.947 mV for the single read), so most of the change is not such a lag. Open, see
-   signoff/pending.
+   0.4 mV. The reads run at 0.25 and 0.02 mV/us. At ss and 0 C halving the fast rate still moved the
+   falling read by 0.875 mV, and the reads extrapolated to zero rate from the rate and its half
+   moved 0.911 mV when both rates were halved. Most of that was not a lag. The reads began 150 us
+   after power-up, when VREF at ss and 0 C still stood about 1 mV above its final value and settled
+   with about 50 us, so each read saw another VREF. The reads now wait 400 us, and ratecheck at ss
+   reads 0.491 mV against the 0.5 mV limit. The single fast reads at ss then move 1.2 and 0.75 mV
+   for two successive halvings, so the lag grows about as the rate to the power 0.7 and the linear
+   extrapolation leaves a small part of it.
 
 Single reads against a slower ramp
    Single reads at 0.25 mV/us cost a third of the simulated time of the extrapolated pair, and one
