@@ -96,6 +96,9 @@ proc ::fixture::run {name args} {
         ".include [file join $root circuit lizbrow.spice]" \
         ".temp [dict get $options -temp]" \
         "" \
+        "* the trapezoidal rule rings the comparator's latch at the 10 us steps of slow reads" \
+        ".options klu method=gear" \
+        "" \
         "* rail through its feed resistance" \
         "Vrail rail 0 [pwl $rail]" \
         "Rfeed rail vdd 1" \
@@ -118,7 +121,6 @@ proc ::fixture::run {name args} {
         {*}[dict get $options -lines] \
         "" \
         ".save [join $vectors { }]" \
-        ".options klu" \
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \
