@@ -3,14 +3,18 @@
 .subckt lizbrow_startup VDD VSS PBIAS VREF READY SETTLE
 
 * kick
-XMN16 PBIAS armed VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the long channel holds the kick to about 6 uA at a 1.98 V rail. An L=1 kick took 17 uA, drove the
+* core units into strong inversion where MN20 no longer outpulls MP20, and the veto then held it on.
+XMN16 PBIAS armed VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vref level
-* one core unit against a standard nfet on VREF, so dead trips near 0.45 V at every corner
+* one core unit against a standard nfet on VREF. At fs 70 C the live VREF is only 0.50 V and the
+* unit 15 nA, so MN20 is W=2 to pull about five times what MP20 and MP21 carry there.
 XMP20 dead PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * off-state leakage decides the node when the core carries no current at all
-XMP21 dead VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN20 dead VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L=1 keeps it to 3 nA at fs 70 C, where an L=0.5 device leaked 69 nA and read the live core as dead
+XMP21 dead VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN20 dead VREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vref charging, mp4 under 0.19 of mp3
 * two core units against sixteen settle units, so one unit's mismatch weighs less and the trip
