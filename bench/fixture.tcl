@@ -208,7 +208,7 @@ proc ::fixture::rate {speed} {
     expr {$speed ? 250.0 : 20.0}
 }
 
-# each edge is read again at half the rate from 5 mV above the first read to 5 mV below, and the pair is
+# each edge is read again at half the rate from 10 mV before the first read to 5 mV past it, and the pair is
 # extrapolated to zero rate, since at ss and 0 C halving 0.25 mV/us still moved the fast read 0.9 mV
 #   -extrapolate 0 keeps the single read where it only places a window or a guard band
 #   -nominal {edge volts} gives reads already made at the rate
@@ -238,7 +238,9 @@ proc ::fixture::thresholds {name args} {
         set narrow {}
         dict for {edge value} $result {
             if {$value ni {above below}} {
-                dict set narrow $edge [list $value [expr {min(1.98, $value + 0.005)}] [expr {max(0.8, $value - 0.005)}]]
+                set above [expr {$edge eq "fall" ? 0.01 : 0.005}]
+                set below [expr {$edge eq "fall" ? 0.005 : 0.01}]
+                dict set narrow $edge [list $value [expr {min(1.98, $value + $above)}] [expr {max(0.8, $value - $below)}]]
             }
         }
         if {[dict size $narrow]} {

@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] fixture.tcl]
 
 # slow falling read of the ratecheck bench at half the rate, code 16, SPEED low
-set rail [fixture::profile {{to 1.8 10e-6} {hold 150e-6} {slew 1.98 1e4} {hold 50e-6} {slew 1.604249011 10.0}}]
-set stop 37.2e-3
+set rail [fixture::profile {{to 1.8 10e-6} {hold 150e-6} {slew 1.98 1e4} {hold 50e-6} {slew 1.59 10.0}}]
+set stop 39.2e-3
 set from 36.0e-3
 set probes {v(xdut.vref) v(xdut.xcomparator.tail) v(xdut.xcomparator.outb) v(xdut.ready)}
 
