@@ -123,6 +123,9 @@ reaches 80.9 % of the rail and RESET_N 100 % near 0.9 V at ss 0 C with res and c
 at ss 70 C), because the first stage starves below about 1.0 V. In the whole monitor SENSE is
 then far below VREF (200 mV at a 1.0 V rail), and a slow droop to 0.6 V in slow mode at ss 0 C
 keeps RESET_N low throughout (a scratch deck of the top level, schematic, not a committed bench).
+The first stage then carries only picoamps, the source resistors drop nothing, and the driver MO,
+whose threshold is 34 mV above that of the load copy MSA, no longer pulls twice its current, so OUT
+rises. In the whole monitor READY is low at such rails and holds OUT low.
 
 The divider (divider_block) reads the same ratios at every crossing, within 0.01 %. Its largest
 closed switch is 1105 ohm at sf 0 C, 0.96 % of the LSB. At codes 0 and 31 SENSE is still 11 to
@@ -136,13 +139,19 @@ res and cap, with VREF from 0.573 to 0.695 V and the kick off by 11 us on a 10 u
 does not:
 
 - at fs 0 C VREF settles at 0.517 V, 63 mV high 10 us after the ramp and 12 mV high at 58 us;
-- at fs 27 and 70 C the start-up locks with the kick on. VREF ends at 0.943 V (27 C) and
-  0.860 V (70 C), the VREF branch carries 51 uA and the reference 133 uA (reference_block). The kick
-  pulls PBIAS so far that the mirror units leave saturation, the falling comparison then vetoes the
-  proof, and the kick stays on. At fs 70 C the whole monitor never released RESET_N up to 1.98 V
-  (powerup stopped with the rising threshold above the rail's range). The same state appears in
-  the DC temperature sweep of reference_block at ff 70 C. RESET_N stays low, so the lock is safe,
-  but the monitor is dead there. Open, see signoff/pending.
+- at fs 27 and 70 C the start-up locked with the kick on. VREF ended at 0.943 V (27 C) and
+  0.860 V (70 C), the VREF branch carried 51 uA and the reference 133 uA (reference_block), and at
+  fs 70 C the whole monitor never released RESET_N up to 1.98 V. The ``dead`` check held the veto.
+  The L=1 kick took 13 to 17 uA and drove the core units so hard that MP20 outpulled MN20 even with
+  VREF at 0.9 V, and at fs 70 C the lvt leakage device MP21 (69 nA) already read the live core as
+  dead. The kick is now L=8 (2.5 to 8.3 uA held on, at any corner and rail), MP21 is W=0.42 L=1
+  (3 nA at fs 70 C) and MN20 is W=2. Started from the locked state, the operating point now goes
+  to the live one at fs 27 and 70 C and ff 70 C, and with the kick held on ``proven`` reads at the
+  rail at all ten corners. After the change the kick ends at 10.5 us at fs 70 C and 9.4 us at fs
+  27 C, VREF settles at 0.5007 and 0.5078 V, and the fs 70 C power-up releases RESET_N 1.01 us
+  after its rising threshold of 1.398 V at code 16 (schematic, ``signoff sim`` of
+  reference_startup and powerup on crossings/lizbrow_crossings.toml). The whole crossing set was
+  not run again after the change.
 
 Skew reach
 ----------
@@ -151,5 +160,7 @@ The delta-threshold VREF moves with the skew beyond the trim. At sf 27 C the 27 
 1.6282 V at code 0 (8.2 mV high), and the threshold then rises to 1.6662 V by 70 C, 16 mV over
 the 1.65 V limit. At fs 27 C code 31 reaches only 1.555 V (65 mV low), and the run stopped when the
 threshold read that follows the trim reported RESET_N crossing half the rail 50 times. The saved
-reads of that run show single clean edges, and the cause was not found. The limits stay as they
-are, and both cases are listed in signoff/pending.
+reads of that run show single clean edges. The same kind of stop at tt was later traced to the
+trapezoidal rule ringing the comparator's latch at 10 us steps (doc/failures.rst), and the benches
+now use the Gear method, but the fs 27 C read was not run again. The limits stay as they are, and
+the reach is listed in signoff/pending.

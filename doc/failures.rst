@@ -104,6 +104,15 @@ Late release after power-up at ss (attempts)
    without undershoot, but only when timed by an ideal source; timed from a node charged by a core
    unit it did nothing, because the first microsecond after the kick fills that node.
 
+Start-up locked with the kick on at fs
+   At fs 27 and 70 C the reference stayed at 0.86 to 0.94 V with 133 uA and the kick on, and the
+   DC sweep at ff 70 C found the same state. The L=1 kick drove the core units so hard that MP20
+   outpulled MN20 and ``dead`` vetoed the proof, and at fs 70 C the leakage device MP21 alone read
+   the live core as dead. A longer kick alone (L=8) still locked at fs 70 C with VREF at 0.80 V,
+   and the smaller MP21 with a larger MN20 alone still let ``dead`` reach 0.41 V with the kick held
+   on at 1.98 V. Both together hold ``dead`` under 0.1 V with the kick held on at ten corners, so
+   the proof always ends the kick. Kicks of L=20 and L=40 had no valid model at ss.
+
 Finger width against the model's width bins
    MN2 and MN3 were simulated as single 48 um devices and drawn as eight 6 um fingers. The 6 um
    fingers take other width terms of the model and carry 8% less current at tt, which moved VREF
@@ -225,11 +234,16 @@ RESET_N on the return edge of a deep dip
    (``signoff sim`` stop, schematic).
 
 Slow-mode chatter on very slow ramps
-   With the comparator of this landing, slow-mode threshold reads at tt at 0.02 and 0.01 mV/us
-   saw RESET_N fall and rise again two to five times, 5 to 150 us apart, while the rail moved
-   under 3 mV (ramp_slow and ratecheck at tt). The spacing is about the time VREF needs to recover
-   from a kick at tt, so a flip of the output may be kicking VREF back across the trip. Not
-   analysed yet. Open, see signoff/pending.
+   Slow-mode threshold reads at tt at 0.02 and 0.01 mV/us saw RESET_N fall and rise again two to
+   five times while the rail moved under 3 mV (ramp_slow and ratecheck at tt). The waveforms could
+   not be real. The comparator's tail stood 0.43 V above the rail, outb went to -0.73 V and VREF
+   swung 175 mV from one step to the next. The first-stage latch regenerates in well under a
+   microsecond, and at the 10 us steps of the slow reads the trapezoidal rule turned its growth
+   into a sign that flipped every step. Under the Gear method the same deck falls once, with VREF
+   moving 0.07 mV, and so does the trapezoidal rule at a 1 us step or at a charge tolerance of
+   1e-16 C (which still rang in the Schmitt stage). The command benches now run under Gear, and
+   bench/slow_flip.tcl (bench/diagnosis.toml, outside CI) runs one slow read under both methods.
+   The circuit was not changed.
 
 Benches
 -------
