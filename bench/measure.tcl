@@ -157,14 +157,11 @@ proc ::measure::threshold {table edge args} {
     set at [lindex $edges 0]
     set level [interpolate $xs $levels $at]
 
-    # the rail must move the same way as the output edge, read over the few samples about it so that
-    # a turn of the rail shortly after the edge does not count
-    set index 0
-    while {$index < [llength $xs] - 1 && [lindex $xs $index] < $at} {
-        incr index
-    }
-    set before [lindex $levels [expr {max(0, $index - 3)}]]
-    set after [lindex $levels [expr {min([llength $xs] - 1, $index + 2)}]]
+    # the rail must move the same way as the output edge, read 5 us to each side of it, so that
+    # neither the supply-current spike of the flip in the feed resistor nor a turn of the rail
+    # shortly after the edge counts
+    set before [interpolate $xs $levels [expr {max([lindex $xs 0], $at - 5e-6)}]]
+    set after [interpolate $xs $levels [expr {min([lindex $xs end], $at + 5e-6)}]]
     if {$edge eq "fall" && !($after < $before)} {
         error "measure: the output fell while the rail was not falling"
     }

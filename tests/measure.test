@@ -98,6 +98,10 @@ test threshold-turn-after-edge {a rail that turns up 10 us after the output fall
     near [lindex [measure::threshold [table fall_before_turn.tbl] fall] 0] 1.62 0.0011
 } -result 1
 
+test threshold-supply-dip-at-edge {the supply-current dip of the rail at a slow rising edge still reads the rise} -body {
+    near [lindex [measure::threshold [table rise_with_supply_dip.tbl] rise] 0] 1.6581793 0.000001
+} -result 1
+
 test threshold-bad-edge {an unknown edge name fails} -body {
     measure::threshold [table triangle.tbl] both
 } -returnCodes error -match glob -result {*rise or fall*}
