@@ -85,9 +85,8 @@ build/crossings/%.txt:
 		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$bench $$corner: exit $$status"
 
 # drawn blocks, written to build/layout
-# lizbrow_comparator.tcl draws only the input pair so far, as the cell lizbrow_comparator_pair
 LAYOUT_SCRIPTS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator
-LAYOUT_CELLS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator_pair
+LAYOUT_CELLS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-plots

@@ -20,16 +20,22 @@ XMRP ready_n READY VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29
 XMRN ready_n READY VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
-* ten times the bias leg in both modes
-XMT1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT3 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT4 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT5 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ten times the bias leg in both modes, each copy two units of the bias leg's size, interleaved
+* with it in one row
+XMT1_1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT1_2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT2_1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT2_2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT3_1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT3_2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT4_1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT4_2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT5_1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT5_2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * fast tail
-* two more copies add 0.4 of the tail with SPEED high, for the delay at a 1.28 V rail where the
-* resistor leg gives about 0.6 of its 1.8 V current
+* two more copies, also two units each, add 0.4 of the tail with SPEED high, for the delay at a
+* 1.28 V rail where the resistor leg gives about 0.6 of its 1.8 V current
 * five copies left the pair 0.1 V at VREF 0.50 V, fs and 70 C, since the load resistors carry the
 * whole tail, and the fast hysteresis fell to 16 mV
 XMSP speed_n SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,16 +44,21 @@ XMSN speed_n SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=
 * switched drain empties into the tail without a step that would reach VREF
 XRSS speed_n speed_slow VSS sky130_fd_pr__res_xhigh_po w=0.35 l=800
 XCSS speed_slow VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XMT6 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT7 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT6_1 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT6_2 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT7_1 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMT7_2 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMTS tail speed_slow tail_fast VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * well at VDD, since with the well at the tail the lvt pair kept only 0.1 V across it at VREF
 * 0.50 V, fs and 70 C; a small gate area, since the gate-to-well capacitance couples rail steps
 * into VREF, and L=2 so that the swing of the load nodes does not eat the hysteresis
-XMIA outa SENSE tail VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMIB outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* each side two 2.5 um units on one centroid, as drawn
+XMIA_1 outa SENSE tail VDD sky130_fd_pr__pfet_01v8_lvt W=2.5 L=2 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMIA_2 outa SENSE tail VDD sky130_fd_pr__pfet_01v8_lvt W=2.5 L=2 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMIB_1 outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=2.5 L=2 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMIB_2 outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=2.5 L=2 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 * hysteresis loads
 * lvt at a width of four times the length, so the diode side stays 0.15 V under the pair's
@@ -55,13 +66,18 @@ XMIB outb VREF tail VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=1
 * cross devices are 1.2 times the diodes in width and in source conductance, so the ratio
 * holds at any current; the source resistors drop about 80 mV at the trip, which cuts the
 * current error from a threshold mismatch about three times against bare weak-inversion loads
-XMDA outa outa loada VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* each device two units of half its width, interleaved on one centroid with the other three
+XMDA_1 outa outa loada VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMDA_2 outa outa loada VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XRDA loada VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
-XMXA outa outb crossa VSS sky130_fd_pr__nfet_01v8_lvt W=4.8 L=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMXA_1 outa outb crossa VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=1 ad=0.696 as=0.696 pd=5.09 ps=5.09
+XMXA_2 outa outb crossa VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=1 ad=0.696 as=0.696 pd=5.09 ps=5.09
 XRXA crossa VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=85.33
-XMDB outb outb loadb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDB_1 outb outb loadb VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMDB_2 outb outb loadb VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XRDB loadb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=102.4
-XMXB outb outa crossb VSS sky130_fd_pr__nfet_01v8_lvt W=4.8 L=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMXB_1 outb outa crossb VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=1 ad=0.696 as=0.696 pd=5.09 ps=5.09
+XMXB_2 outb outa crossb VSS sky130_fd_pr__nfet_01v8_lvt W=2.4 L=1 ad=0.696 as=0.696 pd=5.09 ps=5.09
 XRXB crossb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=85.33
 
 * second stage, slow half

@@ -1,4 +1,4 @@
-set cell lizbrow_comparator_pair
+set cell lizbrow_comparator
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain $cell.mag ${cell}_*.mag]
@@ -49,8 +49,9 @@ proc place {name x y {orient ""}} {
 
 # metal2 stub from a via1 at (x, y) to the net's metal3 track
 proc stub {x y net} {
-    global track
+    global track here ends
     set ty [dict get $track $net]
+    dict lappend ends $here/$net $x
     via1 $x $y
     rect m2 [expr {$x - 0.13}] [expr {min($y, $ty)}] [expr {$x + 0.13}] [expr {max($y, $ty)}]
     via2 $x $ty
@@ -69,8 +70,9 @@ proc ring {kind x1 y1 x2 y2 side} {
 
 load $cell -silent
 tech unlock *
+set ends [dict create]
 
-# input pair of lizbrow_comparator, drawn ahead of the rest of the block
+# input pair
 # XMIA (SENSE) and XMIB (VREF) as two 2.5 um units each, crossed over two rows with a dummy at each row end,
 # all in one well at VDD
 
@@ -91,6 +93,7 @@ set drains {A outa B outb}
 set gates {A SENSE B VREF}
 foreach row {{dummy A B dummy} {dummy B A dummy}} channel [list $upper $lower] origin {2.43 -8.07} strip {1.25 -9.25} gate {3.82 -6.68} {
     set track $channel
+    set here [expr {$channel eq $upper ? "pair" : "pair_lower"}]
     foreach unit $row k {0 1 2 3} {
         set x [expr {2.24 + 3.0 * $k}]
         place unit $x $origin
@@ -109,6 +112,7 @@ foreach row {{dummy A B dummy} {dummy B A dummy}} channel [list $upper $lower] o
 # n-well tap ring around both rows and the upper channel
 ring n 0.265 -10.4 13.215 4.8 gt
 set track $upper
+set here pair
 stub 0.5 4.8 VDD
 
 # shields tied to VDD at the left end
@@ -120,26 +124,330 @@ foreach channel [list $upper $lower] {
     via2 0.5 $bottom
 }
 
-# tracks, and metal4 straps that join the two channels at the right, SENSE between two VDD straps
-foreach net $nets {
-    foreach channel [list $upper $lower] {
-        set ty [dict get $channel $net]
-        rect m3 0.3 [expr {$ty - 0.25}] 19.1 [expr {$ty + 0.25}]
-    }
-}
+# metal4 straps that join the two channels at the right, SENSE between two VDD straps
 foreach net {outa outb tail VDD SENSE VDD VREF} k {0 1 2 3 4 5 6} {
     set x [expr {14.0 + 0.8 * $k}]
     via3 $x [dict get $upper $net]
     via3 $x [dict get $lower $net]
     rect m4 [expr {$x - 0.2}] [dict get $lower $net] [expr {$x + 0.2}] [dict get $upper $net]
 }
+foreach net $nets {
+    set ty [dict get $lower $net]
+    rect m3 0.3 [expr {$ty - 0.25}] 19.1 [expr {$ty + 0.25}]
+}
 
-# pins on the upper tracks
-foreach net {VDD tail outa outb SENSE VREF} index {1 2 3 4 5 6} {
-    set ty [dict get $upper $net]
-    box values 0.7um [expr {$ty - 0.2}]um 1.0um [expr {$ty + 0.2}]um
+# the rest of the block in rows, each under its own channel of metal3 tracks
+# a row lists devices as: cell, left terminal, gate, right terminal, gap before it
+set sizes [dict create]
+proc mosfet {name kind w l} {
+    global sizes
+    device $name $kind [list w $w l $l nf 1 guard 0 topc 1 botc 0 full_metal 1]
+    dict set sizes $name [list [string index $kind 14] $w $l]
+}
+
+mosfet tail sky130_fd_pr__pfet_01v8_lvt 2 2
+mosfet ready_pull sky130_fd_pr__pfet_01v8_lvt 1 0.5
+mosfet pswitch sky130_fd_pr__pfet_01v8 1 0.5
+mosfet plong sky130_fd_pr__pfet_01v8 4 2
+mosfet pstack sky130_fd_pr__pfet_01v8 2 0.5
+mosfet diode sky130_fd_pr__nfet_01v8_lvt 2 1
+mosfet cross sky130_fd_pr__nfet_01v8_lvt 2.4 1
+mosfet copy sky130_fd_pr__nfet_01v8_lvt 0.5 1
+mosfet driver sky130_fd_pr__nfet_01v8_lvt 0.5 0.5
+mosfet fast sky130_fd_pr__nfet_01v8_lvt 1 0.5
+mosfet fast_driver sky130_fd_pr__nfet_01v8_lvt 4 0.5
+mosfet nswitch sky130_fd_pr__nfet_01v8 1 0.5
+
+# tail copies and bias leg, ten units of tail and four of tail_fast about the bias unit
+set tail_row {{tail VDD VDD VDD 0}}
+foreach drain {tail tail tail_fast tail tail tail_fast tail pbias tail tail_fast tail tail tail_fast tail tail} {
+    lappend tail_row [list tail VDD pbias $drain 0.42]
+}
+lappend tail_row {tail VDD VDD VDD 0.42}
+
+set misc_row {
+    {ready_pull VDD READY ready_n 0}
+    {pswitch VDD SPEED speed_n 1.2}
+    {pswitch tail_fast speed_slow tail 0.6}
+    {pstack load ready_n OUT 0.6}
+    {plong VDD mirror mirror 0.6}
+    {plong VDD mirror load 0.6}
+}
+
+# diodes and cross devices about the row centre, every pair of units on one centroid
+set load_row {{diode VSS VSS VSS 0}}
+foreach unit {
+    {diode loada outa outa} {cross crossb outa outb} {cross crossa outb outa} {diode loadb outb outb}
+    {diode outb outb loadb} {cross outa outb crossa} {cross outb outa crossb} {diode outa outa loada}
+} {
+    lappend load_row [concat $unit 0.6]
+}
+lappend load_row {diode VSS VSS VSS 0.6}
+
+# second stage copies under the loads, then the logic inverters and switches
+set stage_row {
+    {copy sensea outa mirror 0}
+    {fast sensea_fast_source outa sensea_fast 0.6}
+    {driver drive outa OUT 0.6}
+    {fast_driver drive_fast_source outa drive_fast 0.6}
+    {fast senseb_fast_source outb senseb_fast 0.6}
+    {copy senseb outb mirror 0.6}
+    {fast VSS ready_n OUT 0.6}
+    {nswitch sensea_fast SPEED mirror 1.2}
+    {nswitch drive_fast SPEED OUT 0.6}
+    {nswitch senseb_fast SPEED mirror 0.6}
+    {nswitch VSS READY ready_n 0.6}
+    {nswitch VSS SPEED speed_n 0.6}
+}
+
+proc first_nets {rows} {
+    set nets {}
+    foreach unit $rows {
+        foreach net [lrange $unit 1 3] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# a row of devices, diffusion tops aligned, its tracks above and its guard ring around it
+# returns the y under its ring
+set channels {}
+set left_edge 0.3
+proc draw_row {name units top kind supply} {
+    global sizes track channels here
+    set here $name
+
+    # tracks, supply first
+    set nets [first_nets $units]
+    set nets [concat $supply [lsearch -all -inline -not -exact $nets $supply]]
+    set track [dict create]
+    set y [expr {$top - 0.25}]
+    foreach net $nets {
+        dict set track $net $y
+        set y [expr {$y - 1.0}]
+    }
+    lappend channels $name $track
+    set ring_top [expr {$y + 1.0 - 0.9 - 0.25}]
+    set dtop [expr {$ring_top - 1.2}]
+
+    set x 0.3
+    set deepest 0
+    set first ""
+    foreach unit $units {
+        lassign $unit device left gate right gap
+        lassign [dict get $sizes $device] type w l
+        set sd [expr {$l / 2.0 + 0.145}]
+        set reach [expr {max($sd, 0.6)}]
+        set half [expr {max($l / 2.0 + 0.29, $reach + 0.13)}]
+        if {$first eq ""} {
+            set x [expr {$x + 1.6 + $half}]
+            set first [expr {$x - $half}]
+        } else {
+            set x [expr {$x + $gap + $half}]
+        }
+        if {$type eq "p"} {
+            place $device $x [expr {$dtop - $w / 2.0 + 0.18}]
+            set gy [expr {$dtop + 0.32}]
+        } else {
+            place $device $x [expr {$dtop - $w / 2.0 + 0.155}]
+            set gy [expr {$dtop + 0.275}]
+        }
+        foreach side {-1 1} net [list $left $right] {
+            set sx [expr {$x + $side * $reach}]
+            if {$reach > $sd} {
+                rect m1 [expr {min($x + $side * ($sd - 0.115), $sx)}] [expr {$dtop - 0.36}] [expr {max($x + $side * ($sd - 0.115), $sx)}] [expr {$dtop - 0.04}]
+            }
+            stub $sx [expr {$dtop - 0.2}] $net
+        }
+        stub $x $gy $gate
+        set deepest [expr {max($deepest, $w)}]
+        set x [expr {$x + $half}]
+    }
+
+    set x1 [expr {$first - 0.685}]
+    set x2 [expr {$x + 0.685}]
+    set y1 [expr {$dtop - $deepest - 0.685}]
+    ring $kind $x1 $y1 $x2 [expr {$dtop + 1.2}] gb
+    stub [expr {$x1 + 0.175}] $y1 $supply
+    return [expr {$y1 - 0.9}]
+}
+
+set bottom [draw_row tail $tail_row -18.4 n VDD]
+set bottom [draw_row misc $misc_row $bottom n VDD]
+set bottom [draw_row load $load_row $bottom p VSS]
+set bottom [draw_row stage $stage_row $bottom p VSS]
+
+# resistors
+# snakes of xhigh_po with their heads at the top; a segment count and length give each its schematic l
+# Magic's extracted l adds 1.2 um for the heads and 0.13 um for each bend, so the pieces are cut short by as much
+proc resistor {name total segments} {
+    set piece [expr {round(100.0 * ($total - 1.2 - 0.13 * ($segments - 1)) / $segments) / 100.0}]
+    device $name sky130_fd_pr__res_xhigh_po_0p35 [list w 0.35 l $piece nx $segments snake 1 guard 0 full_metal 1]
+    return [list $segments [expr {$piece + 2.68}]]
+}
+
+set shapes [dict create]
+foreach {name total segments} {
+    bias 940 20 slow 800 16 copy_source 819.2 16 driver_source 409.6 8 fast_source 204.8 4
+    fast_driver_source 51.2 2 diode_source 102.4 2 cross_source 85.33 2
+} {
+    dict set shapes $name [resistor $name $total $segments]
+}
+
+# a bank of resistors, heads aligned under its tracks, with metal1 landings on the heads
+# each entry: shape, left net, right net
+proc draw_bank {name units top jumpers} {
+    global shapes track channels here
+    set here $name
+    set nets {}
+    foreach unit $units {
+        foreach net [lrange $unit 1 2] {
+            if {$net ni $nets && $net ni $jumpers} {
+                lappend nets $net
+            }
+        }
+    }
+    set nets [concat VSS [lsearch -all -inline -not -exact $nets VSS]]
+    set track [dict create]
+    set y [expr {$top - 0.25}]
+    foreach net $nets {
+        dict set track $net $y
+        set y [expr {$y - 1.0}]
+    }
+    lappend channels $name $track
+    set ring_top [expr {$y + 1.0 - 0.9 - 0.25}]
+    set head [expr {$ring_top - 1.4}]
+
+    set x 2.5
+    set tallest 0
+    set previous ""
+    foreach unit $units {
+        lassign $unit shape left right
+        lassign [dict get $shapes $shape] segments height
+        set width [expr {($segments - 1) * 0.83 + 0.35}]
+        set centre [expr {$x + $width / 2.0}]
+        # flattened, since Magic writes no URPM implant for a resistor left in a subcell
+        flatten -doinplace [place $shape $centre [expr {$head - $height / 2.0}] v]
+        foreach side {-1 1} net [list $left $right] {
+            set tx [expr {$centre + $side * ($segments - 1) * 0.415}]
+            rect li [expr {$tx - 0.175}] $head [expr {$tx + 0.175}] [expr {$head + 0.6}]
+            rect viali [expr {$tx - 0.085}] [expr {$head + 0.255}] [expr {$tx + 0.085}] [expr {$head + 0.425}]
+            rect m1 [expr {$tx - 0.115}] [expr {$head + 0.195}] [expr {$tx + 0.115}] [expr {$head + 0.485}]
+            if {$net in $jumpers} {
+                via1 $tx [expr {$head + 0.34}]
+                if {$side == -1} {
+                    rect m2 [lindex $previous 0] [expr {$head + 0.21}] $tx [expr {$head + 0.47}]
+                } else {
+                    set previous [list $tx]
+                }
+            } else {
+                stub $tx [expr {$head + 0.34}] $net
+            }
+        }
+        set tallest [expr {max($tallest, $height)}]
+        set x [expr {$x + $width + 1.5}]
+    }
+    set x1 1.0
+    set x2 [expr {$x - 0.5}]
+    set y1 [expr {$head - $tallest - 1.2}]
+    ring p $x1 $y1 $x2 $ring_top gb
+    stub [expr {$x1 + 0.175}] $y1 VSS
+    return [expr {$y1 - 0.9}]
+}
+
+set bottom [draw_bank bias {
+    {bias pbias bias1} {bias bias1 bias2} {bias bias2 bias3} {bias bias3 VSS}
+} $bottom {bias1 bias2 bias3}]
+set bottom [draw_bank source {
+    {slow speed_n speed_slow} {copy_source sensea VSS} {copy_source VSS senseb} {driver_source drive VSS}
+    {fast_source sensea_fast_source VSS} {fast_source VSS senseb_fast_source} {fast_driver_source drive_fast_source VSS}
+    {diode_source loada VSS} {cross_source crossa VSS} {cross_source VSS crossb} {diode_source VSS loadb}
+} $bottom {}]
+
+# straps
+# every net on more than one channel gets a metal4 strap near the middle of its stubs, with a via3 on each of its tracks
+# the band of the pair's own straps stays clear
+set channels [concat [list pair $upper] $channels]
+set reach [dict create]
+set spread [dict create]
+foreach {name channel} $channels {
+    dict for {net y} $channel {
+        dict lappend reach $net $y
+        if {[dict exists $ends $name/$net]} {
+            dict lappend spread $net {*}[dict get $ends $name/$net]
+        }
+    }
+}
+set wanted {}
+dict for {net ys} $reach {
+    if {[llength $ys] > 1 && $net ne "shield"} {
+        set xs [lsort -real [dict get $spread $net]]
+        lappend wanted [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
+    }
+}
+set strap [dict create]
+set x 0.4
+foreach item [lsort -real -index 1 $wanted] {
+    lassign $item net middle
+    set x [expr {max($middle, $x + 0.8)}]
+    if {$x > 13.4 && $x < 19.4} {
+        set x 19.4
+    }
+    dict set strap $net $x
+    set ys [dict get $reach $net]
+    foreach y $ys {
+        via3 $x $y
+    }
+    rect m4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+}
+
+# tracks from the left edge to their last stub or strap
+foreach {name channel} $channels {
+    dict for {net y} $channel {
+        set end [expr {$name eq "pair" ? 19.1 : 0}]
+        if {[dict exists $ends $name/$net]} {
+            set end [expr {max($end, [tcl::mathfunc::max {*}[dict get $ends $name/$net]] + 0.3)}]
+        }
+        if {[dict exists $strap $net]} {
+            set end [expr {max($end, [dict get $strap $net] + 0.3)}]
+        }
+        rect m3 $left_edge [expr {$y - 0.25}] $end [expr {$y + 0.25}]
+    }
+}
+
+# decoupling and slow-switch mims, left of the channels that carry their nets
+# the bottom plate joins its track in metal3, the top plate reaches its track through a metal4 bar
+device mim sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
+foreach {channel top_net bottom_net} {tail pbias VDD source speed_slow VSS} {
+    set channel [dict get $channels $channel]
+    set ty [dict get $channel $top_net]
+    set by [dict get $channel $bottom_net]
+    set cx -6.8
+    set cy [expr {($ty + $by) / 2.0}]
+    place mim $cx $cy h
+    rect m3 [expr {$cx + 5.0}] [expr {$by - 0.25}] $left_edge [expr {$by + 0.25}]
+    rect m4 [expr {$cx + 3.0}] [expr {$ty - 0.25}] [expr {$left_edge + 0.4}] [expr {$ty + 0.25}]
+    via3 [expr {$left_edge + 0.2}] $ty
+}
+
+# ports on the tracks, in the order of the schematic
+set index 1
+foreach {net channel} {VDD pair VSS load VREF pair SENSE pair SPEED misc READY misc OUT misc} {
+    set ty [dict get [dict get $channels $channel] $net]
+    box values [expr {$left_edge + 0.4}]um [expr {$ty - 0.2}]um [expr {$left_edge + 0.7}]um [expr {$ty + 0.2}]um
     label $net c m3
     port make $index
+    incr index
+}
+
+# inner nets keep their names for probes
+foreach {net channel} {tail pair outa pair outb pair pbias tail tail_fast tail mirror misc ready_n misc speed_n misc speed_slow misc} {
+    set ty [dict get [dict get $channels $channel] $net]
+    box values [expr {$left_edge + 0.4}]um [expr {$ty - 0.2}]um [expr {$left_edge + 0.7}]um [expr {$ty + 0.2}]um
+    label $net c m3
 }
 
 select top cell

@@ -39,7 +39,8 @@ xbuffer reset_n 0 0 vdd vdd buffered sky130_fd_sc_hd__buf_1
 xload buffered 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 .save v(vdd) v(sense) v(vref) v(out) v(reset_n) i(vcomparator) v(xcomparator.tail)
-.save @m.xcomparator.xmia.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcomparator.xmib.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xcomparator.xmia_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcomparator.xmia_2.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xcomparator.xmib_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcomparator.xmib_2.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .options klu
 .control
@@ -157,7 +158,7 @@ foreach speed 1 0
   reset
   tran 0.2u 150u 0 0.2u
   let vsd_tail = v(vdd) - v(xcomparator.tail)
-  let i_tail = @m.xcomparator.xmia.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcomparator.xmib.msky130_fd_pr__pfet_01v8_lvt[id]
+  let i_tail = @m.xcomparator.xmia_1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcomparator.xmia_2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcomparator.xmib_1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcomparator.xmib_2.msky130_fd_pr__pfet_01v8_lvt[id]
   meas tran vsd avg vsd_tail from=130u to=150u
   meas tran itail avg i_tail from=130u to=150u
   let itail_na = 1e9*itail
@@ -198,7 +199,7 @@ foreach speed 1 0
   meas tran out_max max out_share from=50u to=650u
   meas tran reset_max max reset_share from=50u to=650u
   let vsd_tail = v(vdd) - v(xcomparator.tail)
-  let i_tail = 1e9*(@m.xcomparator.xmia.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcomparator.xmib.msky130_fd_pr__pfet_01v8_lvt[id])
+  let i_tail = 1e9*(@m.xcomparator.xmia_1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcomparator.xmia_2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcomparator.xmib_1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcomparator.xmib_2.msky130_fd_pr__pfet_01v8_lvt[id])
   meas tran vsd15 find vsd_tail when v(vdd)=1.5 fall=1
   meas tran it15 find i_tail when v(vdd)=1.5 fall=1
   meas tran vsd10 find vsd_tail when v(vdd)=1.0 fall=1
