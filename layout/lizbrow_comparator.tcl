@@ -133,11 +133,11 @@ foreach net {outa outb tail VDD SENSE VDD VREF} k {0 1 2 3 4 5 6} {
 }
 foreach net $nets {
     set ty [dict get $lower $net]
-    rect m3 0.3 [expr {$ty - 0.25}] 19.1 [expr {$ty + 0.25}]
+    rect m3 0.3 [expr {$ty - 0.2}] 19.1 [expr {$ty + 0.2}]
 }
 
 # the rest of the block in rows, each under its own channel of metal3 tracks
-# a row lists devices as: cell, left terminal, gate, right terminal, gap before it
+# a row lists each device by cell, left terminal, gate, right terminal and the gap before it
 set sizes [dict create]
 proc mosfet {name kind w l} {
     global sizes
@@ -164,11 +164,11 @@ foreach drain {tail tail tail_fast tail tail tail_fast tail pbias tail tail_fast
     lappend tail_row [list tail VDD pbias $drain 0.42]
 }
 lappend tail_row {tail VDD VDD VDD 0.42}
+lappend tail_row {pswitch tail_fast speed_slow tail 1.2}
 
 set misc_row {
     {ready_pull VDD READY ready_n 0}
     {pswitch VDD SPEED speed_n 1.2}
-    {pswitch tail_fast speed_slow tail 0.6}
     {pstack load ready_n OUT 0.6}
     {plong VDD mirror mirror 0.6}
     {plong VDD mirror load 0.6}
@@ -275,13 +275,14 @@ proc draw_row {name units top kind supply} {
     return [expr {$y1 - 0.9}]
 }
 
-set bottom [draw_row tail $tail_row -18.4 n VDD]
-set bottom [draw_row misc $misc_row $bottom n VDD]
-set bottom [draw_row load $load_row $bottom p VSS]
+# the tail row above the pair and the loads under it keep tail, outa and outb short
+draw_row tail $tail_row 16.8 n VDD
+set bottom [draw_row load $load_row -18.4 p VSS]
 set bottom [draw_row stage $stage_row $bottom p VSS]
+set bottom [draw_row misc $misc_row $bottom n VDD]
 
 # resistors
-# snakes of xhigh_po with their heads at the top; a segment count and length give each its schematic l
+# snakes of xhigh_po with their heads at the top, a segment count and length giving each its schematic l
 # Magic's extracted l adds 1.2 um for the heads and 0.13 um for each bend, so the pieces are cut short by as much
 proc resistor {name total segments} {
     set piece [expr {round(100.0 * ($total - 1.2 - 0.13 * ($segments - 1)) / $segments) / 100.0}]
@@ -298,7 +299,7 @@ foreach {name total segments} {
 }
 
 # a bank of resistors, heads aligned under its tracks, with metal1 landings on the heads
-# each entry: shape, left net, right net
+# each entry names its shape, left net and right net
 proc draw_bank {name units top jumpers} {
     global shapes track channels here
     set here $name
@@ -358,14 +359,14 @@ proc draw_bank {name units top jumpers} {
     return [expr {$y1 - 0.9}]
 }
 
-set bottom [draw_bank bias {
-    {bias pbias bias1} {bias bias1 bias2} {bias bias2 bias3} {bias bias3 VSS}
-} $bottom {bias1 bias2 bias3}]
 set bottom [draw_bank source {
     {slow speed_n speed_slow} {copy_source sensea VSS} {copy_source VSS senseb} {driver_source drive VSS}
     {fast_source sensea_fast_source VSS} {fast_source VSS senseb_fast_source} {fast_driver_source drive_fast_source VSS}
     {diode_source loada VSS} {cross_source crossa VSS} {cross_source VSS crossb} {diode_source VSS loadb}
 } $bottom {}]
+set bottom [draw_bank bias {
+    {bias pbias bias1} {bias bias1 bias2} {bias bias2 bias3} {bias bias3 VSS}
+} $bottom {bias1 bias2 bias3}]
 
 # straps
 # every net on more than one channel gets a metal4 strap near the middle of its stubs, with a via3 on each of its tracks
@@ -414,7 +415,7 @@ foreach {name channel} $channels {
         if {[dict exists $strap $net]} {
             set end [expr {max($end, [dict get $strap $net] + 0.3)}]
         }
-        rect m3 $left_edge [expr {$y - 0.25}] $end [expr {$y + 0.25}]
+        rect m3 $left_edge [expr {$y - 0.2}] $end [expr {$y + 0.2}]
     }
 }
 
@@ -437,16 +438,16 @@ foreach {channel top_net bottom_net} {tail pbias VDD source speed_slow VSS} {
 set index 1
 foreach {net channel} {VDD pair VSS load VREF pair SENSE pair SPEED misc READY misc OUT misc} {
     set ty [dict get [dict get $channels $channel] $net]
-    box values [expr {$left_edge + 0.4}]um [expr {$ty - 0.2}]um [expr {$left_edge + 0.7}]um [expr {$ty + 0.2}]um
+    box values [expr {$left_edge + 0.4}]um [expr {$ty - 0.1}]um [expr {$left_edge + 0.7}]um [expr {$ty + 0.1}]um
     label $net c m3
     port make $index
     incr index
 }
 
 # inner nets keep their names for probes
-foreach {net channel} {tail pair outa pair outb pair pbias tail tail_fast tail mirror misc ready_n misc speed_n misc speed_slow misc} {
+foreach {net channel} {tail pair outa pair outb pair pbias tail tail_fast tail mirror misc ready_n misc speed_n misc speed_slow tail} {
     set ty [dict get [dict get $channels $channel] $net]
-    box values [expr {$left_edge + 0.4}]um [expr {$ty - 0.2}]um [expr {$left_edge + 0.7}]um [expr {$ty + 0.2}]um
+    box values [expr {$left_edge + 0.4}]um [expr {$ty - 0.1}]um [expr {$left_edge + 0.7}]um [expr {$ty + 0.1}]um
     label $net c m3
 }
 
