@@ -174,10 +174,10 @@ set misc_row {
     {plong VDD mirror load 0.6}
 }
 
-# diodes and cross devices about the row centre, every pair of units on one centroid
+# diodes and cross devices about the row centre, every pair of units on one centroid, each drain on the left
 set load_row {{diode VSS VSS VSS 0}}
 foreach unit {
-    {diode loada outa outa} {cross crossb outa outb} {cross crossa outb outa} {diode loadb outb outb}
+    {diode outa outa loada} {cross outb outa crossb} {cross outa outb crossa} {diode outb outb loadb}
     {diode outb outb loadb} {cross outa outb crossa} {cross outb outa crossb} {diode outa outa loada}
 } {
     lappend load_row [concat $unit 0.6]
@@ -359,10 +359,13 @@ proc draw_bank {name units top jumpers} {
     return [expr {$y1 - 0.9}]
 }
 
+# each snake has its first head on the net that the schematic names first, so the extracted netlist keeps the
+# schematic's terminal order; with four of them reversed, ngspice's operating point at ss and 0 C put crossa near
+# 57 kV, where the voltage term of the xhigh_po body resistance turns negative, and the latch never released
 set bottom [draw_bank source {
-    {slow speed_n speed_slow} {copy_source sensea VSS} {copy_source VSS senseb} {driver_source drive VSS}
-    {fast_source sensea_fast_source VSS} {fast_source VSS senseb_fast_source} {fast_driver_source drive_fast_source VSS}
-    {diode_source loada VSS} {cross_source crossa VSS} {cross_source VSS crossb} {diode_source VSS loadb}
+    {slow speed_n speed_slow} {copy_source sensea VSS} {copy_source senseb VSS} {driver_source drive VSS}
+    {fast_source sensea_fast_source VSS} {fast_source senseb_fast_source VSS} {fast_driver_source drive_fast_source VSS}
+    {diode_source loada VSS} {cross_source crossa VSS} {cross_source crossb VSS} {diode_source loadb VSS}
 } $bottom {}]
 set bottom [draw_bank bias {
     {bias pbias bias1} {bias bias1 bias2} {bias bias2 bias3} {bias bias3 VSS}
