@@ -275,8 +275,9 @@ proc ::fixture::read_windows {name options windows scale} {
     set rate [expr {[rate $speed] * $scale}]
     set quick 1e4
 
-    # the reference is given time to recover from each quick slew before a window opens
-    set recover 50e-6
+    # the reference is given time to recover from each quick slew before a window opens; at ss and
+    # 0 C a 100 mV slew dips VREF 4.5 mV, and 180 us later it is still 0.3 mV low
+    set recover 300e-6
 
     set result {}
     for {set attempt 0} {$attempt < 3} {incr attempt} {

@@ -254,10 +254,12 @@ Threshold reads lagging the ramp
    falling read by 0.875 mV, and the reads extrapolated to zero rate from the rate and its half
    moved 0.911 mV when both rates were halved. Most of that was not a lag. The reads began 150 us
    after power-up, when VREF at ss and 0 C still stood about 1 mV above its final value and settled
-   with about 50 us, so each read saw another VREF. The reads now wait 400 us, and ratecheck at ss
-   reads 0.491 mV against the 0.5 mV limit. The single fast reads at ss then move 1.2 and 0.75 mV
-   for two successive halvings, so the lag grows about as the rate to the power 0.7 and the linear
-   extrapolation leaves a small part of it.
+   with about 50 us, and each window opened 50 us after a quick slew of the rail, which at ss dips
+   VREF 4.5 mV for a 100 mV slew and leaves it 0.3 mV low 180 us later. So each read saw another
+   VREF, and with the extracted core and the Gear method the reads of one run drifted 9 mV up
+   between 0.5 and 2.3 ms. The reads now wait 400 us after power-up and 300 us after each quick
+   slew, and ratecheck reads 0.134 mV at ss and 0.162 mV at tt (``signoff sim`` ratecheck, self-bias
+   and delta-Vth extracted).
 
 Single reads against a slower ramp
    Single reads at 0.25 mV/us cost a third of the simulated time of the extrapolated pair, and one

@@ -25,6 +25,14 @@ lizbrow is a power-on reset and brown-out monitor for the 1.8 V core rail of SKY
 | TRIM4..TRIM0 | input | trim code, binary; a higher code raises the threshold, code 16 is the middle |
 | RESET_N | output | low while the rail is below the threshold, high above it |
 
+## Behaviour at the pins
+
+RESET_N is held low from 0.8 V of rail up until the reference is proven. A start-up circuit pulls the core on while the rail rises, and READY, inside the monitor, comes high only once VREF has been seen at its live value. VREF always approaches its final value from above, so a reference that is still settling keeps the monitor in reset rather than releasing it early. At ss and 0 C this makes RESET_N release up to about 60 us after the rail passes the rising threshold on a fast power-up (see the results).
+
+A dip of the rail re-arms the start-up, so every recovery replays the power-up. The output stage also stores the rail's last level, and while the rail is more than a pfet threshold below it (a dip to under about 1 V) it holds RESET_N low, so the output does not come back with the rail at the dipped level.
+
+A change of SPEED takes effect over about 5 us. The switch that adds the fast tail current follows SPEED through a 4.6 Mohm and 200 fF filter (a time constant of about 0.9 us, from the sizes, not from a run), so the comparator's tail moves slowly and neither VREF nor the comparator's state is kicked. The fast-mode delay applies once the change is complete.
+
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and from the `.ci/run` of this landing on a clean clone (`signoff run signoff/lizbrow.toml`, report in build/signoff/lizbrow/report.json) at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. That run ended SIGNOFF FAIL. It read each threshold once at the read rate, and ramp, ramp_slow and ratecheck stopped at tt on a false rail-direction check. After it the check was made local and the zero-rate extrapolated reads were restored (doc/failures.rst), and ramp at tt, ramp_slow at tt and ss and ratecheck at tt were run again alone; their figures below come from those reruns. The whole run was not repeated. Nothing is signed off until a run ends SIGNOFF PASS.
@@ -70,15 +78,17 @@ The crossing corners outside CI are in doc/crossings.rst.
 | command | what it does |
 |---|---|
 | `make` | runs the main benches at typical and prints one table of their rows |
-| `make test` | runs the tcltest suite of the measurement code, then `signoff run` on each configuration in signoff/ |
+| `make test` | runs the tcltest suite of the measurement code, draws the layouts, then runs `signoff run` on each configuration in signoff/ |
 | `make bench BENCH=delay CORNER=ss_000C_1v71` | one bench at one corner |
+| `make layout` | draws the self-bias, delta-Vth and comparator blocks into build/layout with Magic |
+| `make layout-plots` | redraws doc/layout/*.png from the layouts |
 | `make -j8 review` | the design-review runs, with logs in build/review (doc/design_review.rst) |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The benches also need ngspice 45, tclsh 8.6 with tcllib (tcltest), GNU make and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk).
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The benches also need ngspice 45, tclsh 8.6 with tcllib (tcltest), GNU make and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). The drawn blocks need Magic, Netgen and KLayout with the kit's set-up for each.
 
 ## Layout of the repository
 
@@ -88,5 +98,6 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | bench/ | the sign-off benches: Tcl command benches on bench/fixture.tcl, plain ngspice decks, and block decks in bench/blocks |
 | bench/measure.tcl | threshold read on a rail ramp and the trim-code search |
 | tests/ | tcltest suite of bench/measure.tcl, with its hand-written ramps in tests/cases |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
-| doc/ | design review table and design failures |
+| layout/ | one Magic Tcl script a drawn block, from the kit's device generators |
+| signoff/ | the locked limits, the sign-off configuration of the monitor, one configuration a drawn block, and the pending list |
+| doc/ | design review table, design failures, crossing corners, and plots of the layouts in doc/layout |
