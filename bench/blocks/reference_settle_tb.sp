@@ -4,7 +4,11 @@
 vsup sup 0 DC {vdd} PWL(0 0 10u {vdd})
 rsup sup vdd 1
 xbias vdd 0 pbias nbias lizbrow_self_bias
-xdelta vdd 0 pbias vref settle lizbrow_delta_vth
+* the branch's own supply and ground carry I3 and I4, so the read needs no device names, which
+* the extracted block renumbers
+xdelta vdd_delta vss_delta pbias vref settle lizbrow_delta_vth
+vi3 vdd vdd_delta 0
+vi4 vss_delta 0 0
 xstart vdd 0 pbias vref ready settle lizbrow_startup
 
 * loads
@@ -22,18 +26,13 @@ binject settle 0 I = {i3}*v(share)
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(ready) v(share) v(xstart.charging) v(xstart.holding)
-+ @m.xdelta.xmp3_0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdelta.xmp3_1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdelta.xmp3_2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdelta.xmp3_3.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdelta.xmn4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdelta.xmn4_1.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdelta.xmn4_2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdelta.xmn4_3.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdelta.xmn4_4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdelta.xmn4_5.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vdd) v(vref) v(ready) v(share) v(xstart.charging) v(xstart.holding) i(vi3) i(vi4)
 
 * power-up and 4 ms of settling, long enough at ss 0 C
 tran 1u 4m 0 2u
 let last = length(v(vdd)) - 1
-let i3 = abs(@m.xdelta.xmp3_0.msky130_fd_pr__pfet_01v8_lvt[id][last]) + abs(@m.xdelta.xmp3_1.msky130_fd_pr__pfet_01v8_lvt[id][last]) + abs(@m.xdelta.xmp3_2.msky130_fd_pr__pfet_01v8_lvt[id][last]) + abs(@m.xdelta.xmp3_3.msky130_fd_pr__pfet_01v8_lvt[id][last])
-let i4 = abs(@m.xdelta.xmn4_0.msky130_fd_pr__nfet_01v8_lvt[id][last]) + abs(@m.xdelta.xmn4_1.msky130_fd_pr__nfet_01v8_lvt[id][last]) + abs(@m.xdelta.xmn4_2.msky130_fd_pr__nfet_01v8_lvt[id][last]) + abs(@m.xdelta.xmn4_3.msky130_fd_pr__nfet_01v8_lvt[id][last]) + abs(@m.xdelta.xmn4_4.msky130_fd_pr__nfet_01v8_lvt[id][last]) + abs(@m.xdelta.xmn4_5.msky130_fd_pr__nfet_01v8_lvt[id][last])
+let i3 = abs(i(vi3)[last])
+let i4 = abs(i(vi4)[last])
 let settled_ratio = i4/i3
 let ready_held = v(ready)[last]/v(vdd)[last]
 let vref_v = v(vref)[last]
