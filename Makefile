@@ -86,8 +86,8 @@ build/crossings/%.txt:
 
 # drawn blocks, written to build/layout
 # lizbrow_comparator.tcl draws only the input pair so far, as the cell lizbrow_comparator_pair
-LAYOUT_SCRIPTS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator
-LAYOUT_CELLS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator_pair
+LAYOUT_SCRIPTS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator lizbrow_startup
+LAYOUT_CELLS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator_pair lizbrow_startup
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-plots

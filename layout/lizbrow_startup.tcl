@@ -1,0 +1,245 @@
+set cell lizbrow_startup
+file mkdir build/layout
+cd build/layout
+file delete {*}[glob -nocomplain $cell.mag ${cell}_*.mag]
+
+# paint and via helpers, in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# one generated device a subcell, placed by its origin
+proc device {name kind params} {
+    global cell
+    load ${cell}_$name -silent
+    box values 0 0 0 0
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
+    save ${cell}_$name
+    load $cell -silent
+}
+
+proc place {name x y} {
+    global cell
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell ${cell}_$name child 0 0 parent ${x}um ${y}um
+}
+
+# metal2 stub from a via1 at (x, y) to the net's metal3 track; each track ends past its last stub
+proc stub {x y net} {
+    global track reach
+    set ty [dict get $track $net]
+    via1 $x $y
+    rect m2 [expr {$x - 0.13}] [expr {min($y, $ty)}] [expr {$x + 0.13}] [expr {max($y, $ty)}]
+    via2 $x $ty
+    if {![dict exists $reach $net] || [dict get $reach $net] < $x} {
+        dict set reach $net $x
+    }
+}
+
+proc ring {kind x1 y1 x2 y2 side} {
+    box values [expr {($x1 + $x2) / 2.0}]um [expr {($y1 + $y2) / 2.0}]um [expr {($x1 + $x2) / 2.0}]um [expr {($y1 + $y2) / 2.0}]um
+    if {$kind eq "n"} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    set params [dict merge $sky130::ruleset $types [list full_metal 1 via$side 100]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+}
+
+# one device with source left, drain right and the gate contact on top
+proc transistor {name x y source gate drain} {
+    global geometry
+    lassign [dict get $geometry $name] half contact top
+    place $name $x $y
+    stub [expr {$x - $half}] [expr {$y + $contact}] $source
+    stub [expr {$x + $half}] [expr {$y + $contact}] $drain
+    stub $x [expr {$y + $top}] $gate
+}
+
+load $cell -silent
+tech unlock *
+
+# channel tracks, PBIAS between two VDD tracks as in the self-bias block
+set track [dict create VDD 0 PBIAS -1 shield -2 dead -3 proven -4 falling -5 armed -6 READY -7 \
+    holding -8 charging -9 reader -10 VREF -11 SETTLE -12 VSS -13]
+set reach [dict create]
+
+# devices
+device unit sky130_fd_pr__pfet_01v8_lvt {w 0.5 l 2 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device settle sky130_fd_pr__nfet_01v8_lvt {w 2 l 2 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device mp21 sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device inverter_p sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device mp15 sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device inverter_n sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device mn20 sky130_fd_pr__nfet_01v8 {w 2 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device reader sky130_fd_pr__nfet_01v8 {w 0.42 l 4 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device kick sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device proof sky130_fd_pr__cap_mim_m3_1 {w 7 l 7}
+
+set geometry [dict create \
+    unit {1.145 -0.18 0.39} settle {1.145 0.645 1.12} \
+    mp21 {0.645 -0.18 0.35} inverter_p {0.645 -0.18 0.35} \
+    inverter_n {0.645 -0.155 0.33} mn20 {0.645 0.645 1.12} \
+    reader {2.145 -0.155 0.33} kick {4.145 -0.155 0.33}]
+
+# core unit row on PBIAS at the height of the self-bias and delta-Vth mirror rows
+# holding, charging, dead and proven units spread about the centre, with dummies at the ends
+set py 2.115
+set pfirst 1.975
+set units {dummy holding charging holding holding dead holding proven holding holding charging holding dummy}
+foreach drain $units k [lsearch -all $units *] {
+    set x [expr {$pfirst + 3.0 * $k}]
+    if {$drain eq "dummy"} {
+        place unit $x $py
+        foreach sx [list [expr {$x - 1.145}] $x [expr {$x + 1.145}]] sy [list [expr {$py - 0.18}] [expr {$py + 0.39}] [expr {$py - 0.18}]] {
+            stub $sx $sy VDD
+        }
+    } else {
+        transistor unit $x $py VDD PBIAS $drain
+    }
+}
+set plast [expr {$pfirst + 3.0 * ([llength $units] - 1)}]
+set pring [list [expr {$pfirst - 1.975}] [expr {$py - 1.115}] [expr {$plast + 1.975}] [expr {$py + 1.24}]]
+ring n {*}$pring gb
+stub [expr {$pfirst - 1.8}] [expr {$py - 1.115}] VDD
+
+# the shield joins VDD at the left end
+rect m2 [expr {$pfirst - 1.93}] -2.0 [expr {$pfirst - 1.67}] 0
+via2 [expr {$pfirst - 1.8}] -2
+
+# logic pfets in a ring of their own, diffusion bottoms level with the unit row
+set lx1 41.2
+set bottom [expr {$py - 0.43}]
+transistor mp21 42.675 [expr {$bottom + 0.39}] VDD VDD dead
+transistor inverter_p 45.3 [expr {$bottom + 0.39}] VDD holding falling
+transistor inverter_p 47.9 [expr {$bottom + 0.39}] VDD armed READY
+
+# mp15's gate contact sits beside its source, since the two stubs would be closer than metal2 spacing
+set mp15_x 50.6
+set mp15_y [expr {$bottom + 1.18}]
+place mp15 $mp15_x $mp15_y
+stub [expr {$mp15_x - 0.395}] [expr {$mp15_y - 0.9}] VDD
+stub [expr {$mp15_x + 0.395}] [expr {$mp15_y - 0.9}] armed
+rect m1 [expr {$mp15_x - 1.03}] [expr {$mp15_y + 1.025}] [expr {$mp15_x - 0.23}] [expr {$mp15_y + 1.255}]
+stub [expr {$mp15_x - 0.9}] [expr {$mp15_y + 1.14}] proven
+
+set lring [list $lx1 [lindex $pring 1] [expr {$mp15_x + 0.54 + 0.685}] [expr {$mp15_y + 1.305 + 0.685}]]
+ring n {*}$lring gb
+stub [expr {$lx1 + 0.175}] [lindex $lring 1] VDD
+rect nwell [expr {[lindex $pring 2] - 0.5}] [expr {[lindex $pring 1] - 0.3}] [expr {$lx1 + 0.5}] [lindex $lring 3]
+
+# settle row: sixteen MN9 units about MN10, dummies at the ends
+# its drains sit 1.5 um along from the unit row's, so the stubs of the two rows never meet
+set nfirst 3.475
+set ntop -14.0
+set nbottom [expr {$ntop - 0.685 - 1.285 - 1.155 - 0.685}]
+set settle_y [expr {$ntop - 0.685 - 1.285}]
+set units {dummy charging charging charging charging charging charging charging charging holding \
+    charging charging charging charging charging charging charging charging dummy}
+foreach drain $units k [lsearch -all $units *] {
+    set x [expr {$nfirst + 3.0 * $k}]
+    if {$drain eq "dummy"} {
+        transistor settle $x $settle_y VSS VSS VSS
+    } else {
+        transistor settle $x $settle_y VSS SETTLE $drain
+    }
+}
+set nlast [expr {$nfirst + 3.0 * ([llength $units] - 1)}]
+set sring [list [expr {$nfirst - 1.975}] $nbottom [expr {$nlast + 1.975}] $ntop]
+ring p {*}$sring gt
+stub [expr {$nfirst - 1.8}] $ntop VSS
+
+# logic nfets, poly tops level with the settle row's
+set gx1 60.7
+set thin [expr {$ntop - 0.685 - 0.495}]
+set x [expr {$gx1 + 0.685}]
+foreach {name source gate drain} {
+    inverter_n VSS armed READY
+    inverter_n VSS holding falling
+    inverter_n VSS falling proven
+    inverter_n VSS charging proven
+    inverter_n VSS dead proven
+    mn20 VSS VREF dead
+    reader reader proven armed
+    reader VSS proven reader
+    kick VSS armed PBIAS} {
+    set half [expr {[lindex [dict get $geometry $name] 0] + 0.145}]
+    set x [expr {$x + $half}]
+    transistor $name $x [expr {$name eq "mn20" ? $settle_y : $thin}] $source $gate $drain
+    set x [expr {$x + $half + 1.0}]
+}
+set gring [list $gx1 $nbottom [expr {$x - 1.0 + 0.685}] $ntop]
+ring p {*}$gring gt
+stub [expr {$gx1 + 0.175}] $ntop VSS
+set right [expr {[lindex $gring 2] + 0.5}]
+
+# the unit well runs on under the VDD, PBIAS and shield tracks, so PBIAS faces VDD rather than the substrate
+rect nwell [lindex $pring 0] -2.6 $right [lindex $pring 1]
+
+# proof capacitor right of the logic pfets
+# both plates reach their tracks on metal4, which crosses the metal3 tracks freely
+set cx 57.5
+set cy 5.2
+place proof $cx $cy
+rect m4 [expr {$cx - 0.3}] -4.0 [expr {$cx + 0.3}] [expr {$cy - 3.0}]
+via3 $cx -4
+rect m3 [expr {$cx + 4.43}] [expr {$cy - 3.7}] [expr {$cx + 5.5}] [expr {$cy - 2.7}]
+via3 [expr {$cx + 5.1}] [expr {$cy - 3.2}]
+rect m4 [expr {$cx + 4.8}] -13.0 [expr {$cx + 5.4}] [expr {$cy - 3.2}]
+via3 [expr {$cx + 5.1}] -13
+
+# tracks; VDD, PBIAS and the shield run the whole length, and the shield meets VDD again at the right end
+foreach net {VDD PBIAS shield} {
+    dict set reach $net $right
+}
+rect m2 [expr {$right - 0.6}] -2.2 [expr {$right - 0.2}] 0.2
+via2 [expr {$right - 0.4}] 0
+via2 [expr {$right - 0.4}] -2
+dict for {net ty} $track {
+    rect m3 0 [expr {$ty - 0.25}] [expr {[dict get $reach $net] + 0.4}] [expr {$ty + 0.25}]
+}
+
+# ports on the tracks
+foreach net {VDD VSS PBIAS VREF READY SETTLE} index {1 2 3 4 5 6} {
+    set ty [dict get $track $net]
+    box values 0.1um [expr {$ty - 0.2}]um 0.4um [expr {$ty + 0.2}]um
+    label $net c m3
+    port make $index
+}
+
+# inner nets keep their names for probes
+foreach net {dead proven falling armed holding charging reader} {
+    set ty [dict get $track $net]
+    box values 0.1um [expr {$ty - 0.2}]um 0.4um [expr {$ty + 0.2}]um
+    label $net c m3
+}
+
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "drc count: [drc list count total]"
+puts [drc listall why]
+save $cell
+gds write $cell.gds
+quit -noprompt
