@@ -80,8 +80,10 @@ load $cell -silent
 tech unlock *
 
 # channel tracks, PBIAS between two VDD tracks as in the self-bias block
-set track [dict create VDD 0 PBIAS -1 shield -2 dead -3 proven -4 falling -5 armed -6 READY -7 \
-    holding -8 charging -9 reader -10 VREF -11 SETTLE -12 VSS -13]
+# READY runs between SETTLE and VSS, away from armed and holding, whose coupling lifted it past half
+# the rail while the rail was under 0.4 V
+set track [dict create VDD 0 PBIAS -1 shield -2 dead -3 proven -4 falling -5 armed -6 holding -7 \
+    charging -8 reader -9 VREF -10 SETTLE -11 READY -12 VSS -13]
 set reach [dict create]
 
 # devices
@@ -132,10 +134,11 @@ set lx1 41.2
 set bottom [expr {$py - 0.43}]
 transistor mp21 42.675 [expr {$bottom + 0.39}] VDD VDD dead
 transistor inverter_p 45.3 [expr {$bottom + 0.39}] VDD holding falling
-transistor inverter_p 47.9 [expr {$bottom + 0.39}] VDD armed READY
+# mp17's drain stub reaches the READY track, so it stands clear of the settle row's gate and drain stubs
+transistor inverter_p 48.405 [expr {$bottom + 0.39}] VDD armed READY
 
 # mp15's gate contact sits beside its source, since the two stubs would be closer than metal2 spacing
-set mp15_x 50.6
+set mp15_x 50.75
 set mp15_y [expr {$bottom + 1.18}]
 place mp15 $mp15_x $mp15_y
 stub [expr {$mp15_x - 0.395}] [expr {$mp15_y - 0.9}] VDD
@@ -174,12 +177,12 @@ set gx1 60.7
 set thin [expr {$ntop - 0.685 - 0.495}]
 set x [expr {$gx1 + 0.685}]
 foreach {name source gate drain} {
+    mn20 VSS VREF dead
     inverter_n VSS armed READY
     inverter_n VSS holding falling
     inverter_n VSS falling proven
     inverter_n VSS charging proven
     inverter_n VSS dead proven
-    mn20 VSS VREF dead
     reader reader proven armed
     reader VSS proven reader
     kick VSS armed PBIAS} {
