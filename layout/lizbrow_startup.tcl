@@ -98,6 +98,7 @@ device reader sky130_fd_pr__nfet_01v8 {w 0.42 l 4 nf 1 guard 0 topc 1 botc 0 ful
 device kick sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 guard 0 topc 1 botc 0 full_metal 1}
 device proof sky130_fd_pr__cap_mim_m3_1 {w 7 l 7}
 
+# contact offsets from each device's origin: source and drain along, their via up, the gate via up
 set geometry [dict create \
     unit {1.145 -0.18 0.39} settle {1.145 0.645 1.12} \
     mp21 {0.645 -0.18 0.35} inverter_p {0.645 -0.18 0.35} \
@@ -177,6 +178,7 @@ set gx1 60.7
 set thin [expr {$ntop - 0.685 - 0.495}]
 set x [expr {$gx1 + 0.685}]
 foreach {name source gate drain} {
+    kick VSS armed PBIAS
     mn20 VSS VREF dead
     inverter_n VSS armed READY
     inverter_n VSS holding falling
@@ -184,8 +186,7 @@ foreach {name source gate drain} {
     inverter_n VSS charging proven
     inverter_n VSS dead proven
     reader reader proven armed
-    reader VSS proven reader
-    kick VSS armed PBIAS} {
+    reader VSS proven reader} {
     set half [expr {[lindex [dict get $geometry $name] 0] + 0.145}]
     set x [expr {$x + $half}]
     transistor $name $x [expr {$name eq "mn20" ? $settle_y : $thin}] $source $gate $drain
@@ -194,10 +195,11 @@ foreach {name source gate drain} {
 set gring [list $gx1 $nbottom [expr {$x - 1.0 + 0.685}] $ntop]
 ring p {*}$gring gt
 stub [expr {$gx1 + 0.175}] $ntop VSS
-set right [expr {[lindex $gring 2] + 0.5}]
 
-# the unit well runs on under the VDD, PBIAS and shield tracks, so PBIAS faces VDD rather than the substrate
-rect nwell [lindex $pring 0] -2.6 $right [lindex $pring 1]
+# PBIAS ends at the kick, the first logic nfet, and the unit well runs on under the VDD, PBIAS and
+# shield tracks that far, so PBIAS faces VDD rather than the substrate
+set right [expr {[dict get $reach PBIAS] + 1.0}]
+rect nwell [lindex $pring 0] -2.6 [expr {$right + 0.5}] [lindex $pring 1]
 
 # proof capacitor right of the logic pfets
 # both plates reach their tracks on metal4, which crosses the metal3 tracks freely
@@ -211,7 +213,8 @@ via3 [expr {$cx + 5.1}] [expr {$cy - 3.2}]
 rect m4 [expr {$cx + 4.8}] -13.0 [expr {$cx + 5.4}] [expr {$cy - 3.2}]
 via3 [expr {$cx + 5.1}] -13
 
-# tracks; VDD, PBIAS and the shield run the whole length, and the shield meets VDD again at the right end
+# tracks
+# VDD, PBIAS and the shield run side by side, and the shield meets VDD again at their right end
 foreach net {VDD PBIAS shield} {
     dict set reach $net $right
 }
