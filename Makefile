@@ -85,8 +85,8 @@ build/crossings/%.txt:
 		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$bench $$corner: exit $$status"
 
 # drawn blocks, written to build/layout
-LAYOUT_SCRIPTS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator
-LAYOUT_CELLS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator
+LAYOUT_SCRIPTS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator lizbrow_startup
+LAYOUT_CELLS := lizbrow_self_bias lizbrow_delta_vth lizbrow_comparator lizbrow_startup
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-plots
