@@ -3,16 +3,33 @@
 .subckt lizbrow_comparator VDD VSS VREF SENSE SPEED READY OUT
 
 * bias leg
-* half a mirror unit, weak inversion at 50 nA
-XMB pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* carries pbias with a rail step, since the resistor's capacitance to the substrate alone
-* starved the tail for microseconds after a fast fall
-XCB pbias VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* four 6.9 Mohm segments set 50 nA at 1.8 V
-XRB1 pbias bias1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
+* a Widlar leg, since a resistor from pbias gave only 0.6 of its 1.8 V current at a 1.28 V rail,
+* and its body capacitance to VSS starved the tail on a rail step; this leg keeps about 0.8
+* four 6.9 Mohm segments feed the diode, about 50 nA at 1.8 V
+XRB1 VDD bias1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
 XRB2 bias1 bias2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
 XRB3 bias2 bias3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
-XRB4 bias3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
+XRB4 bias3 bias_gate VSS sky130_fd_pr__res_xhigh_po w=0.35 l=940
+* a twentieth of the mirror's width over length
+XMBD bias_gate bias_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ten units about the diode, W/L 10 in all
+XMBM_1 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM_2 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM_3 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM_4 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM_5 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM_6 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM_7 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM_8 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM_9 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM_10 pbias bias_gate bias_source VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about three n kT/q across it, so the leg follows its feed only as a logarithm
+* a shorter one gave more current, but the fast hysteresis at fs and 70 C fell toward 20 mV
+XRBS bias_source VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=250
+* half a mirror unit, weak inversion at 55 to 85 nA
+XMB pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds pbias through a rail step against the mirror drains and wire on VSS
+XCB pbias VDD sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * ready gating
 * lvt pull-up keeps ready_n at the rail from 0.8 V
@@ -35,7 +52,7 @@ XMT5_2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd
 
 * fast tail
 * two more copies, also two units each, add 0.4 of the tail with SPEED high, for the delay at a
-* 1.28 V rail where the resistor leg gives about 0.6 of its 1.8 V current
+* 1.28 V rail
 * five copies left the pair 0.1 V at VREF 0.50 V, fs and 70 C, since the load resistors carry the
 * whole tail, and the fast hysteresis fell to 16 mV
 XMSP speed_n SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,6 +66,11 @@ XMT6_2 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.
 XMT7_1 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMT7_2 tail_fast pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMTS tail speed_slow tail_fast VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference load
+* dilutes the pair's coupling of rail steps into VREF, 13 mV instead of 24 mV on the 300 mV step
+* at ss, at the cost of slower settling of the reference after the kick
+XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * input pair
 * well at VDD, since with the well at the tail the lvt pair kept only 0.1 V across it at VREF

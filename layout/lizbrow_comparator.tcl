@@ -77,8 +77,8 @@ set ends [dict create]
 # all in one well at VDD
 
 # one channel under each row, so the crossed units never share a stub column
-# SENSE and VREF apart with a VDD track between them
-set nets {VDD tail outa outb SENSE shield VREF}
+# outa and outb apart with the tail track between them, SENSE and VREF apart with a shield between them
+set nets {VDD outa tail outb SENSE shield VREF}
 set upper [dict create]
 set lower [dict create]
 foreach net $nets k {0 1 2 3 4 5 6} {
@@ -125,15 +125,13 @@ foreach channel [list $upper $lower] {
 }
 
 # metal4 straps that join the two channels at the right, SENSE between two VDD straps
+set pair_strap [dict create]
 foreach net {outa outb tail VDD SENSE VDD VREF} k {0 1 2 3 4 5 6} {
     set x [expr {14.0 + 0.8 * $k}]
+    dict set pair_strap $net $x
     via3 $x [dict get $upper $net]
     via3 $x [dict get $lower $net]
     rect m4 [expr {$x - 0.2}] [dict get $lower $net] [expr {$x + 0.2}] [dict get $upper $net]
-}
-foreach net $nets {
-    set ty [dict get $lower $net]
-    rect m3 0.3 [expr {$ty - 0.2}] 19.1 [expr {$ty + 0.2}]
 }
 
 # the rest of the block in rows, each under its own channel of metal3 tracks
@@ -157,6 +155,19 @@ mosfet driver sky130_fd_pr__nfet_01v8_lvt 0.5 0.5
 mosfet fast sky130_fd_pr__nfet_01v8_lvt 1 0.5
 mosfet fast_driver sky130_fd_pr__nfet_01v8_lvt 4 0.5
 mosfet nswitch sky130_fd_pr__nfet_01v8 1 0.5
+mosfet bias_diode sky130_fd_pr__nfet_01v8_lvt 1 2
+mosfet bias_mirror sky130_fd_pr__nfet_01v8_lvt 2 2
+
+# bias mirror, ten units about the diode between dummies
+set leg_row {{bias_mirror VSS VSS VSS 0}}
+foreach unit {mirror mirror mirror mirror mirror diode mirror mirror mirror mirror mirror} {
+    if {$unit eq "diode"} {
+        lappend leg_row {bias_diode VSS bias_gate bias_gate 0.6}
+    } else {
+        lappend leg_row {bias_mirror bias_source bias_gate pbias 0.6}
+    }
+}
+lappend leg_row {bias_mirror VSS VSS VSS 0.6}
 
 # tail copies and bias leg, ten units of tail and four of tail_fast about the bias unit
 set tail_row {{tail VDD VDD VDD 0}}
@@ -276,6 +287,8 @@ proc draw_row {name units top kind supply} {
 }
 
 # the tail row above the pair and the loads under it keep tail, outa and outb short
+# the bias mirror sits above the tail row, so pbias stays short and light on VSS
+draw_row leg $leg_row 26.0 p VSS
 draw_row tail $tail_row 16.8 n VDD
 set bottom [draw_row load $load_row -18.4 p VSS]
 set bottom [draw_row stage $stage_row $bottom p VSS]
@@ -292,7 +305,7 @@ proc resistor {name total segments} {
 
 set shapes [dict create]
 foreach {name total segments} {
-    bias 940 20 slow 800 16 copy_source 819.2 16 driver_source 409.6 8 fast_source 204.8 4
+    bias 940 20 bias_source 250 6 slow 800 16 copy_source 819.2 16 driver_source 409.6 8 fast_source 204.8 4
     fast_driver_source 51.2 2 diode_source 102.4 2 cross_source 85.33 2
 } {
     dict set shapes $name [resistor $name $total $segments]
@@ -366,19 +379,27 @@ set bottom [draw_bank source {
     {slow speed_n speed_slow} {copy_source sensea VSS} {copy_source senseb VSS} {driver_source drive VSS}
     {fast_source sensea_fast_source VSS} {fast_source senseb_fast_source VSS} {fast_driver_source drive_fast_source VSS}
     {diode_source loada VSS} {cross_source crossa VSS} {cross_source crossb VSS} {diode_source loadb VSS}
+    {bias_source bias_source VSS}
 } $bottom {}]
 set bottom [draw_bank bias {
-    {bias pbias bias1} {bias bias1 bias2} {bias bias2 bias3} {bias bias3 VSS}
+    {bias VDD bias1} {bias bias1 bias2} {bias bias2 bias3} {bias bias3 bias_gate}
 } $bottom {bias1 bias2 bias3}]
 
 # straps
 # every net on more than one channel gets a metal4 strap near the middle of its stubs, with a via3 on each of its tracks
 # the band of the pair's own straps stays clear
-set channels [concat [list pair $upper] $channels]
+# outa and outb leave the pair from its lower channel, so their straps do not cross the lower row
+set channels [concat [list pair $upper pair_lower $lower] $channels]
 set reach [dict create]
 set spread [dict create]
+proc strapped {name net} {
+    expr {!(($name eq "pair" && $net in {outa outb}) || ($name eq "pair_lower" && $net ni {outa outb}))}
+}
 foreach {name channel} $channels {
     dict for {net y} $channel {
+        if {![strapped $name $net]} {
+            continue
+        }
         dict lappend reach $net $y
         if {[dict exists $ends $name/$net]} {
             dict lappend spread $net {*}[dict get $ends $name/$net]
@@ -408,32 +429,52 @@ foreach item [lsort -real -index 1 $wanted] {
     rect m4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
 }
 
-# tracks from the left edge to their last stub or strap
+# tracks span their stubs and straps
+# supplies, ports and mim plates come in from the left edge, every other track starts at its first stub
+set fed {pair/VREF pair/SENSE pair/shield pair_lower/shield pair_lower/VREF misc/SPEED misc/READY misc/OUT tail/pbias source/speed_slow}
+set starts [dict create]
 foreach {name channel} $channels {
     dict for {net y} $channel {
-        set end [expr {$name eq "pair" ? 19.1 : 0}]
+        set xs {}
         if {[dict exists $ends $name/$net]} {
-            set end [expr {max($end, [tcl::mathfunc::max {*}[dict get $ends $name/$net]] + 0.3)}]
+            lappend xs {*}[dict get $ends $name/$net]
         }
-        if {[dict exists $strap $net]} {
-            set end [expr {max($end, [dict get $strap $net] + 0.3)}]
+        if {[dict exists $strap $net] && [strapped $name $net]} {
+            lappend xs [dict get $strap $net]
         }
-        rect m3 $left_edge [expr {$y - 0.2}] $end [expr {$y + 0.2}]
+        if {$name in {pair pair_lower} && [dict exists $pair_strap $net]} {
+            lappend xs [dict get $pair_strap $net]
+        }
+        if {($name eq "pair" && $net in {VDD shield SENSE VREF}) || ($name eq "pair_lower" && $net in {VDD shield})} {
+            lappend xs 18.8
+        }
+        set start [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        if {$net in {VDD VSS} || "$name/$net" in $fed} {
+            set start $left_edge
+        }
+        dict set starts $name/$net $start
+        rect m3 $start [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
     }
 }
 
-# decoupling and slow-switch mims, left of the channels that carry their nets
+# decoupling, slow-switch and reference mims, left of the channels that carry their nets
 # the bottom plate joins its track in metal3, the top plate reaches its track through a metal4 bar
-device mim sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
-foreach {channel top_net bottom_net} {tail pbias VDD source speed_slow VSS} {
-    set channel [dict get $channels $channel]
-    set ty [dict get $channel $top_net]
-    set by [dict get $channel $bottom_net]
-    set cx -6.8
+foreach {name size} {bias_mim 14 slow_mim 10 reference_mim 12} {
+    device $name sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
+}
+foreach {name size top_channel top_net bottom_channel bottom_net} {
+    bias_mim 14 tail pbias tail VDD
+    slow_mim 10 source speed_slow source VSS
+    reference_mim 12 pair_lower VREF load VSS
+} {
+    set ty [dict get $channels $top_channel $top_net]
+    set by [dict get $channels $bottom_channel $bottom_net]
+    set half [expr {$size / 2.0}]
+    set cx [expr {-1.8 - $half}]
     set cy [expr {($ty + $by) / 2.0}]
-    place mim $cx $cy h
-    rect m3 [expr {$cx + 5.0}] [expr {$by - 0.25}] $left_edge [expr {$by + 0.25}]
-    rect m4 [expr {$cx + 3.0}] [expr {$ty - 0.25}] [expr {$left_edge + 0.4}] [expr {$ty + 0.25}]
+    place $name $cx $cy h
+    rect m3 [expr {$cx + $half}] [expr {$by - 0.25}] $left_edge [expr {$by + 0.25}]
+    rect m4 [expr {$cx + $half - 2.0}] [expr {$ty - 0.25}] [expr {$left_edge + 0.4}] [expr {$ty + 0.25}]
     via3 [expr {$left_edge + 0.2}] $ty
 }
 
@@ -447,10 +488,11 @@ foreach {net channel} {VDD pair VSS load VREF pair SENSE pair SPEED misc READY m
     incr index
 }
 
-# inner nets keep their names for probes
+# inner nets keep their names for probes, labelled at the start of their tracks
 foreach {net channel} {tail pair outa pair outb pair pbias tail tail_fast tail mirror misc ready_n misc speed_n misc speed_slow tail} {
     set ty [dict get [dict get $channels $channel] $net]
-    box values [expr {$left_edge + 0.4}]um [expr {$ty - 0.1}]um [expr {$left_edge + 0.7}]um [expr {$ty + 0.1}]um
+    set x [dict get $starts $channel/$net]
+    box values [expr {$x + 0.1}]um [expr {$ty - 0.1}]um [expr {$x + 0.4}]um [expr {$ty + 0.1}]um
     label $net c m3
 }
 
