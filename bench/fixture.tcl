@@ -84,6 +84,11 @@ proc ::fixture::run {name args} {
     set stem [file join $directory [format %s_%03d $name $runs]]
     set vectors [concat {v(vdd) v(reset_n) v(xdut.sense)} [dict get $options -save]]
 
+    # a dead rail starts the transient from the all-zero state, since the operating point there
+    # has a singular matrix and once settled with a node near 10 kV, where the xhigh_po body
+    # resistance turns negative
+    set start [expr {[lindex $rail 0] == 0 && [lindex $rail 1] == 0 ? " uic" : ""}]
+
     set speed {}
     foreach {time level} [dict get $options -speed] {
         lappend speed $time $level
@@ -125,7 +130,7 @@ proc ::fixture::run {name args} {
         "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "tran [number [expr {[dict get $options -step] / 4}]] [number $stop] 0 [number [dict get $options -step]]" \
+        "tran [number [expr {[dict get $options -step] / 4}]] [number $stop] 0 [number [dict get $options -step]]$start" \
         "wrdata $stem.tbl [join $vectors { }]" \
         ".endc" \
         ".end"
