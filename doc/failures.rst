@@ -283,6 +283,17 @@ SENSE bound too tight
    capacitors, sat 53 mV below a rail collapsing to 0 V. The bound is now the highest rail of the run
    plus 0.3 V, and -0.3 V.
 
+Operating point at a dead rail
+   With the comparator extracted, one trim read at tt stopped on "timestep too small" 2.5 us into
+   power-up, and at ff a code-15 read released RESET_N at 1.12 V and never fell again. Both decks
+   started from an operating point at 0 V, where the matrix is singular, and that point held the
+   comparator's source node ``drive`` at 10 kV or divider nodes at -890 V. The res_xhigh_po body
+   resistance turns negative above about 7 V per micrometre of length, so such a root holds. A
+   smaller time step, the trapezoidal rule and a 1 Tohm shunt on every node each cleared one of the
+   two decks but not the other. The rail of every fixture run starts at 0 V, so the transient now
+   starts from the all-zero state (``uic``), which is the exact state of a dead monitor, and both
+   decks run clean. The trim at tt and the ripple at ff then read 1.40 mV and 99.67 %.
+
 A bench proc named read
    ``fixture::read`` shadowed Tcl's ``read`` inside its namespace, so reading a log started another
    simulation. The proc is ``fixture::thresholds``.
