@@ -212,6 +212,23 @@ Fast delay at code 0 at ss
    times) switched in through a 4.6 Mohm and 200 fF slewed gate, with the fast second-stage load
    copies halved, give 0.848 us with a 0.30 mV VREF kick and a mode change of about 5 us.
 
+   With the comparator drawn and extracted the same circuit gave 2.22 us at code 0 and 0.93 us at
+   code 31 at ss, and 1.095 us at code 0 at tt (delay_codes, ``signoff sim``, extracted core). On
+   the 1.58 to 1.28 V step at ss the resistor bias leg kept only 0.6 of its current and pbias lost
+   19 mV of source-gate voltage; VREF dipped 24 mV (18 mV on the schematic), mostly through the
+   input pair's gate capacitance, and SENSE lagged by 5 to 11 mV, so of 49.6 mV of ideal overdrive
+   only 15 to 20 mV was left. Each group of extracted wire capacitance removed from a copy of the
+   deck was worth about 0.25 us. Attempts on copies of the extracted deck at ss, code 0: a pair of
+   W=1.25 L=1 gave 1.58 us; two more fast tail copies 1.93 us; both together 1.35 us; an ideal
+   50 nA bias 1.03 us; a quarter-size pair with no wire capacitance 0.95 us, and with a 10 by 10
+   um MIM on VREF 0.87 us. The comparator now biases pbias from a Widlar leg (four 6.9 Mohm
+   segments feed an lvt diode, ten units with a 250 um res_xhigh_po at their common source sink
+   pbias), which keeps about 0.8 of its current at 1.28 V, holds pbias with a 14 by 14 um MIM to
+   VDD, loads VREF with a 12 by 12 um MIM to VSS (a 13 mV dip instead of 24 mV), and has its latch
+   tracks cut to their stubs. delay_codes then gives 0.800 us at code 0 and 0.497 us at code 31 at
+   ss, and 0.527 and 0.396 us at tt (``signoff sim`` delay_codes, extracted core). A shorter
+   source resistor gave more current but left the fast hysteresis at fs and 70 C near 20 mV.
+
 False solution in a threshold read
    A fast read at ss and 0 C once reported RESET_N crossing half rail three times in 70 ns. The
    simulator had accepted a point after two step cuts in which VREF jumped 0.36 V in 15.6 ns and a
