@@ -25,7 +25,9 @@ Xload_cap reset_n 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 .control
 set num_threads=1
 * res_xhigh_po can settle far outside the rails, so such a run prints no figure
-tran 0.1u 500u 0 0.5u
+* uic: the rail starts at 0 V, where the operating point can land on a false root far outside
+* the rails (doc/failures.rst, operating point at a dead rail)
+tran 0.1u 500u 0 0.5u uic
 meas tran idd_fast avg i(Vrail) from=400u to=500u
 meas tran sense_fast find v(xdut.sense) at=500u
 meas tran rail_fast find v(vdd) at=500u
@@ -39,7 +41,7 @@ else
 end
 
 alter Vselect dc=1
-tran 0.1u 500u 0 0.5u
+tran 0.1u 500u 0 0.5u uic
 meas tran idd_slow avg i(Vrail) from=400u to=500u
 meas tran sense_slow find v(xdut.sense) at=500u
 meas tran rail_slow find v(vdd) at=500u

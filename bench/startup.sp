@@ -28,12 +28,14 @@ Bforce vdd xdut.nbias I = v(force) * 200n * ((time > 5u) && (time < 15u))
 .control
 set num_threads=1
 alter Vforce dc=1
-tran 0.1u 210u 0 0.2u
+* uic: the rail starts at 0 V, where the operating point can land on a false root far outside
+* the rails (doc/failures.rst, operating point at a dead rail)
+tran 0.1u 210u 0 0.2u uic
 meas tran vref_forced find v(xdut.vref) at=210u
 print vref_forced
 
 alter Vforce dc=0
-tran 0.1u 210u 0 0.2u
+tran 0.1u 210u 0 0.2u uic
 meas tran vref_fast_ramp find v(xdut.vref) at=210u
 meas tran reset_fast_end find v(reset_n) at=210u
 meas tran rail_fast_end find v(vdd) at=210u
@@ -43,7 +45,7 @@ let error_fast_mv = abs(vref_fast_ramp - tran1.vref_forced) * 1000
 
 alterparam ramp=1m
 reset
-tran 1u 1200u 0 2u
+tran 1u 1200u 0 2u uic
 meas tran vref_slow_ramp find v(xdut.vref) at=1200u
 let error_slow_mv = abs(vref_slow_ramp - tran1.vref_forced) * 1000
 

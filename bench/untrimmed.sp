@@ -23,7 +23,9 @@ Xload_cap reset_n 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 .control
 set num_threads=1
 * 0.25 mV/us from 1.72 V, SPEED high
-tran 0.25u 1498u 0 1u
+* uic: the rail starts at 0 V, where the operating point can land on a false root far outside
+* the rails (doc/failures.rst, operating point at a dead rail)
+tran 0.25u 1498u 0 1u uic
 let margin = v(reset_n) - 0.5 * v(vdd)
 meas tran released find v(reset_n) at=217u
 meas tran vfall_v find v(vdd) when margin=0 fall=1 from=218u

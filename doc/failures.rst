@@ -310,6 +310,17 @@ Operating point at a dead rail
    two decks but not the other. The rail of every fixture run starts at 0 V, so the transient now
    starts from the all-zero state (``uic``), which is the exact state of a dead monitor, and both
    decks run clean. The trim at tt and the ripple at ff then read 1.40 mV and 99.67 %.
+   The plain decks kept the operating point, and with the Widlar-biased comparator 4 of the 20
+   untrimmed seeds at tt gave no figure: in seed 1 the comparator's source node ``crossa`` started
+   at 21 kV and held the first stage, so RESET_N stayed low with SENSE 44 mV above VREF at 1.8 V
+   (``signoff run signoff/lizbrow.toml``, extracted core). Every plain deck whose rail starts at
+   0 V now starts from the all-zero state too, and that seed reads 1.6414 V.
+
+Trapezoidal ringing in the comparator mismatch deck
+   At ss seed 4 the slow-mode read of the comparator alone gave -367.6 mV of hysteresis: as the
+   output switched, VREF, which the deck feeds through 1 Mohm, jumped 0.2 V within one step and
+   RESET_N flipped on alternate steps, so the falling read landed 138 mV above VREF. The same deck
+   with Gear, as the fixture benches use, reads 27.7 mV slow and 30.3 mV fast for that seed.
 
 A bench proc named read
    ``fixture::read`` shadowed Tcl's ``read`` inside its namespace, so reading a log started another

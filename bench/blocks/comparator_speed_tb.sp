@@ -38,7 +38,9 @@ set num_threads=1
 * the first run finds the settled VREF, where SENSE then parks
 alterparam start = 0.59
 reset
-tran 0.5u 300u 0 0.5u
+* uic: the rail starts at 0 V, where the operating point can land on a false root far outside
+* the rails (doc/failures.rst, operating point at a dead rail)
+tran 0.5u 300u 0 0.5u uic
 meas tran vref_settled avg v(vref) from=250u to=300u
 alterparam park = $&vref_settled
 set parked = "$&vref_settled"
@@ -53,7 +55,7 @@ foreach above 1 0
   end
   alterparam start = $&begin
   reset
-  tran 0.2u 900u 0 0.2u
+  tran 0.2u 900u 0 0.2u uic
   let reset_share = v(reset_n)/v(vdd)
   meas tran vref_before_rise avg v(vref) from=480u to=500u
   meas tran vref_rise_low min v(vref) from=500u to=700u
