@@ -89,6 +89,20 @@ Settle comparison at its trip under mismatch
    against sixteen settle units, and seven against one, keep every seed 5.0 sigma or more from
    either trip at tt and ss (reference_settle rows).
 
+Settle ratio after a cold start at ss (open)
+   bench/blocks/reference_settle_tb.sp solves its operating point with the rail at its full
+   value, and the transient then takes the rail to 0 V and ramps it up over 10 us, so the settle
+   rows judge a restart from a live state. Started instead from the all-zero state (``uic``), the
+   reference and start-up alone settle to the same VREF and READY is high at 4 ms in every seed,
+   but I4/I3 at 4 ms spreads from 0.17 to 2.17 over the 20 seeds at ss 0 C (tt: 0.97 to 1.01),
+   and in 10 of the 20 ss seeds the trip bisection, which solves operating points from the deck's
+   node set, puts the charging trip above that ratio, so the margin has no logarithm
+   (``signoff run signoff/lizbrow.toml``, extracted core). In ss seed 3 the ratio stays at 0.74
+   from 8 to 16 ms (I3 1.17 nA, I4 0.87 nA), so it is a different settled state, not a slow
+   settling. The deck keeps its operating point, and the cold start is listed in signoff/pending
+   until it is understood where MP4's missing current goes and what margin the comparisons have
+   from that state.
+
 Late release after power-up at ss (attempts)
    After any kick the core's excess current relaxes as about tau/t, with tau near 45 us at ss and
    0 C. PBIAS is not the only slow node: the middle and top nodes of the MN2/MN3 divider, also run
@@ -320,7 +334,10 @@ Trapezoidal ringing in the comparator mismatch deck
    At ss seed 4 the slow-mode read of the comparator alone gave -367.6 mV of hysteresis: as the
    output switched, VREF, which the deck feeds through 1 Mohm, jumped 0.2 V within one step and
    RESET_N flipped on alternate steps, so the falling read landed 138 mV above VREF. The same deck
-   with Gear, as the fixture benches use, reads 27.7 mV slow and 30.3 mV fast for that seed.
+   with Gear, as the fixture benches use, reads 27.7 mV slow and 30.3 mV fast for that seed, but
+   with Gear alone ss seed 1 stopped on a time step too small at 1.72 ms. Gear with reltol 1e-4
+   runs both: 27.8 and 30.3 mV for seed 4, 30.4 and 33.0 mV for seed 1 (the same results within
+   0.1 mV as Gear or the trapezoidal rule with a quarter of the maximum step).
 
 A bench proc named read
    ``fixture::read`` shadowed Tcl's ``read`` inside its namespace, so reading a log started another

@@ -34,8 +34,9 @@ xbuffer reset_n 0 0 vdd vdd buffered sky130_fd_sc_hd__buf_1
 .save v(vdd) v(sense) v(vref) v(reset_n)
 
 * Gear, since with the trapezoidal rule ss seed 4 rang at the slow-mode fall: VREF, fed through
-* 1 Mohm, jumped 0.2 V within one step and RESET_N flipped on alternate steps
-.options klu method=gear
+* 1 Mohm, jumped 0.2 V within one step and RESET_N flipped on alternate steps; a tighter reltol,
+* since with Gear alone ss seed 1 stopped on a time step too small
+.options klu method=gear reltol=1e-4
 .control
 set num_threads=1
 * reads at 0.1 mV/us with SPEED high and 0.02 mV/us with SPEED low

@@ -32,9 +32,7 @@ let y2 = line[14]
 let x0 = x[0]
 let x1 = x[7]
 let x2 = x[14]
-* uic: the rail starts at 0 V, where the operating point can land on a false root far outside
-* the rails (doc/failures.rst, operating point at a dead rail)
-tran 20n 1450u 0 50n uic
+tran 20n 1450u 0 50n
 let rail = v(vdd)
 let fit = dc1.y0*(rail - dc1.x1)*(rail - dc1.x2)/((dc1.x0 - dc1.x1)*(dc1.x0 - dc1.x2)) + dc1.y1*(rail - dc1.x0)*(rail - dc1.x2)/((dc1.x1 - dc1.x0)*(dc1.x1 - dc1.x2)) + dc1.y2*(rail - dc1.x0)*(rail - dc1.x1)/((dc1.x2 - dc1.x0)*(dc1.x2 - dc1.x1))
 let error = (v(vref) - fit)*1e3

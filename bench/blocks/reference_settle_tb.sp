@@ -29,9 +29,7 @@ set num_threads=1
 save v(vdd) v(vref) v(ready) v(share) v(xstart.charging) v(xstart.holding) i(vi3) i(vi4)
 
 * power-up and 4 ms of settling, long enough at ss 0 C
-* uic: the rail starts at 0 V, where the operating point can land on a false root far outside
-* the rails (doc/failures.rst, operating point at a dead rail)
-tran 1u 4m 0 2u uic
+tran 1u 4m 0 2u
 let last = length(v(vdd)) - 1
 let i3 = abs(i(vi3)[last])
 let i4 = abs(i(vi4)[last])

@@ -33,9 +33,7 @@ foreach pull 1 0
     reset
     let stop = $ramp * 1.2
     let step = $ramp / 2000
-    * uic: the rail starts at 0 V, where the operating point can land on a false root far outside
-    * the rails (doc/failures.rst, operating point at a dead rail)
-    tran $&step $&stop 0 $&step uic
+    tran $&step $&stop 0 $&step
     let share = 100*v(reset_n)/v(vdd)
     meas tran t08 when v(vdd)=0.8 rise=1
     meas tran share_max max share from=$&t08 to=$&stop
@@ -61,7 +59,7 @@ alterparam rail = 1.5
 alterparam ramp = 1u
 alterparam tfall = 20u
 reset
-tran 1n 12u 0 1n uic
+tran 1n 12u 0 1n
 let crossing = v(reset_step) - 0.75
 meas tran t_rise when crossing=0 rise=1
 meas tran t_fall when crossing=0 fall=1

@@ -13,9 +13,7 @@ Cload ready 0 5f
 .control
 option num_threads = 1
 save v(vdd) v(ready) v(xstart.armed) v(xstart.dead) v(xstart.proven) i(vkick)
-* uic: the rail starts at 0 V, where the operating point can land on a false root far outside
-* the rails (doc/failures.rst, operating point at a dead rail)
-tran 0.1u 100u 0 0.2u uic
+tran 0.1u 100u 0 0.2u
 meas tran kick_avg avg i(vkick) from=80u to=100u
 meas tran armed_end find v(xstart.armed) at=100u
 meas tran dead_end find v(xstart.dead) at=100u
