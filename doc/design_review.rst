@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before any design work by reading and hand calculation, and its eleven
 findings (R1 to R11) were taken into the plan. A second reading of the plan added case S1. Each
-finding has a run that shows it today. The runs are `signoff sim` of the named bench at the named
+finding has a run that shows it. The runs are `signoff sim` of the named bench at the named
 corner, nominal sample (``make -j8 review`` runs them all and keeps the logs in build/review), or a
-row of ``signoff run signoff/lizbrow.toml``. Every figure below is from the schematic.
+row of ``signoff run signoff/lizbrow.toml``. Figures marked "today" come from the clean-clone run
+of ``signoff run signoff/lizbrow.toml`` of this landing, with the start-up, self-bias, delta-Vth
+and comparator extracted from their layouts and the divider and Schmitt stage from their
+schematics. Every other figure comes from an earlier run on the schematic, and ``make -j8 review``
+was not run again after the blocks were drawn.
 
 Findings
 --------
@@ -31,13 +35,13 @@ Findings
      - 6.5 mV of input hysteresis gives 15 mV at the rail, below the 20 mV limit
      - about 14 mV at the input from cross-coupled loads of ratio 1.25, with a slow-mode trim device
      - comparator_block at the three corners; tempco rows
-     - input hysteresis fast/slow: tt 13.9/15.0, ss 13.4/14.1, ff 15.0/16.0 mV; at the rail 37.4 to 44.8 mV over 0 to 70 C, both speeds, every corner
+     - earlier, schematic: input hysteresis fast/slow tt 13.9/15.0, ss 13.4/14.1, ff 15.0/16.0 mV. Today: at the rail 28.4 (ff) to 37.3 mV (ss) over 0 to 70 C, both speeds
    * - R3
      - high
      - a pfet_01v8 pair starves at a 1.5 V rail at ss and 0 C while the second stage stays on, so OUT reads rail good in a brown-out
      - pfet_01v8_lvt pair in its own well, second-stage load copied from the first-stage currents
      - comparator_block at ss (rail swept 1.98 to 0.8 V with SENSE 20 mV below VREF); delay at ss
-     - tail VSD at a 1.5 V rail: 0.345 V fast, 0.452 V slow; highest OUT in the sweep 1.65% of the rail, RESET_N 0.0000006%; delay_fast 0.273 us, delay_slow 2.13 us at ss
+     - earlier, schematic: tail VSD at a 1.5 V rail 0.345 V fast, 0.452 V slow; highest OUT in the sweep 1.65% of the rail. Today: delay_fast 0.429 us and delay_slow 1.674 us at ss
    * - R4
      - high
      - trim switches next to SENSE barely conduct, so the threshold moves with temperature at ss
@@ -49,13 +53,13 @@ Findings
      - a missing or late reference releases RESET_N, since the comparator's own bias runs once the rail passes one VSG
      - READY from the start-up forces OUT low; READY needs the core current, VREF settled and the rail level
      - ramp and stop at tt; planted fault with the kick device removed
-     - lowest VREF - SENSE before release -317 mV (held by READY), ramp_hold 0.0005%, reset_below_trip margin 19.98%; the planted fault is not built yet
+     - earlier: lowest VREF - SENSE before release -317 mV (held by READY). Today: ramp_hold 0.0005% at tt, reset_below_trip 19.86% at tt; the planted fault kick_disabled (the kick's gate tied to VSS in the schematic and the drawn start-up) fails the startup row
    * - R6
      - high
      - a kick ended by core charge lasts 220 to 320 us at ss and 0 C, with VREF 60 mV high
      - the kick ends on a mirrored current level; the kick pulls PBIAS down and VREF settles from above
      - reference_startup, startup and ramp at ss
-     - kick off at 6.3 us, READY at 9.3 us on the 10 us ramp; VREF error at 10, 20 and 58 us: +64.9, +46.2, +17.0 mV (high, the safe side, but above the 2 mV planned by 50 us), which delays the release at a 1.71 V rail to 67 us (function at ss, open); startup row 0.90 mV; ramp_release 11.0 us
+     - earlier, schematic: kick off at 6.3 us, READY at 9.3 us on the 10 us ramp, VREF error at 10, 20 and 58 us +64.9, +46.2, +17.0 mV (high, the safe side). Today: startup row 1.30 mV and ramp_release 15.5 us at ss; the release at a 1.71 V rail comes about 98 us after the rising threshold (function at ss, pending)
    * - R7
      - medium
      - with 2% unit mismatch and a step growing to 18 mV the trim residual exceeds 10 mV at the end codes
@@ -67,13 +71,13 @@ Findings
      - slow-mode reads at 0.2 mV/us lag 4.3 mV and read the hysteresis 8.5 mV high
      - reads at 0.25 mV/us fast and 0.02 mV/us slow, checked by halving
      - row read_rate at tt and ss
-     - largest change when halved: 0.28 mV at tt; 0.875 mV at ss (fast falling read), missed and pending
+     - today, with the reads extrapolated to zero rate: 0.170 mV at tt and 0.364 mV at ss, met
    * - R9
      - medium
      - an uncompensated divider takes 0.43 us of the 1 us fast delay at ss
      - compensated divider with a capacitor to VDD at every fifth unit
      - delay_codes at tt and ss (codes 0 and 31, the same overdrive as 1.8 to 1.5 V)
-     - fast delay at ss: 0.605 us at code 0, 0.282 us at code 31 (tt 0.326 and 0.182); SENSE is still 16 mV off 150 ns after a rail step at code 0 (divider_block), open in doc/failures.rst
+     - today: fast delay at ss 0.800 us at code 0 and 0.497 us at code 31, at tt 0.527 and 0.396 us (row delay_fast_end_codes; `signoff sim` delay_codes for the per-code figures)
    * - R10
      - medium
      - comparator kickback moves SENSE by 21 mV and RESET_N chatters on a slow droop
@@ -85,21 +89,21 @@ Findings
      - the error budget did not close: a first-order VREF sits 1.5% low at the ends of the range
      - budget re-cut against the 27 C trim; zero-TC VREF
      - tempco at the three corners and three seeds
-     - falling threshold 1.6057 to 1.6367 V over corners, 1.6106 to 1.6309 V over seeds at tt, against 1.59 to 1.65 V
+     - today: falling threshold 1.6048 to 1.6416 V over corners, 1.6086 to 1.6407 V over three seeds, against 1.59 to 1.65 V
    * - S1
      - high
      - READY proved the bias current, not VREF: with the rail stopping at 1.55 V at ss, VREF was still charging and RESET_N could release below the trip
      - READY also needs MP4 to carry three quarters of MP3's current (VREF settled) and the rail above the reference's live range
      - row reset_below_trip at every corner (cold start to 1.55 V, partial collapses to 1.0 and 1.3 V, both speeds)
-     - margin 19.98% at tt, 19.96% at ss, 19.98% at ff; READY rose at 10.3 us at ss with VREF 120 mV high, never early
+     - today: margin 19.86% at tt, 19.85% at ss, 19.68% at ff
 
 Second review
 -------------
 
 A second reading ran the monitor outside its own benches and found the cases below (R12 to R19).
-Each is now a row of signoff/lizbrow.toml or a run named here. Figures are from the schematic,
-from ``signoff sim`` of the named bench at the named corner with the nominal sample unless seeds
-are given.
+Each is now a row of signoff/lizbrow.toml or a run named here. Figures marked "today" come from
+the clean-clone run of ``signoff run signoff/lizbrow.toml`` of this landing, with the core blocks
+extracted; others come from earlier runs on the schematic, which the cell says.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +123,11 @@ are given.
        ways); the kick stays on until then
      - rows ramp_slow_hold and ramp_slow_release (10 ms ramp, both speeds, every corner);
        reference_ramp and ramp_sweep for 10 us to 100 ms
-     - ramp_slow at ss: hold 1.7e-6 %, release 10.8 us; at ff 0.0028 % and 4.9 us. At tt the
-       bench stopped in the slow threshold read that places the ramp, on two falling edges of
-       RESET_N 14 us apart (signoff/pending). On the reference block READY's last rise comes at 0.75 to
-       0.92 V at ss, 0.64 to 0.83 V at tt and 0.51 to 0.73 V at ff over 10 us to 100 ms ramps,
-       with VREF above 0.48 V each time. ramp_sweep on the whole monitor was not run today
+     - today: ramp_slow hold 2.9e-5 % at tt, 1.4e-6 % at ss, 0.0028 % at ff; release 8.8, 25.5
+       and 7.0 us, met at every corner. Earlier, on the schematic reference block, READY's last
+       rise came at 0.75 to 0.92 V at ss, 0.64 to 0.83 V at tt and 0.51 to 0.73 V at ff over
+       10 us to 100 ms ramps, with VREF above 0.48 V each time. ramp_sweep on the whole monitor
+       was not run again after the blocks were drawn
    * - R13
      - high
      - at fs and 70 C the input pair kept 0.1 V at VREF 0.50 V, the hysteresis fell to 2 to 3 mV
@@ -141,7 +145,8 @@ are given.
        63.1 mV
      - load units of 4 um2 and more, ratio 1.2 in width and source resistance
      - rows comparator_hysteresis_low and comparator_hysteresis_high, 10 seeds at tt and ss
-     - 31.4 to 42.4 mV at tt and 29.4 to 40.7 mV at ss in the CI run of this landing (sigma 3.1 to 3.4 mV)
+     - today: 26.3 to 37.3 mV at tt and 27.8 to 39.5 mV at ss, sigma 2.85 to 2.99 mV, with the
+       comparator extracted (``signoff sim`` comparator_mismatch at tt and ss, Gear)
    * - R15
      - high
      - at ss seed 14 the settle comparison balanced at its trip, and RESET_N fell for good 1 to
@@ -150,9 +155,12 @@ are given.
        from the settled ratio; READY is held in a node set by one core unit
      - rows settle_ready_held, settle_charging_margin and _sigma, settle_falling_margin and
        _sigma (reference_settle, 20 seeds at tt and ss)
-     - smallest ln margin 1.137 at ss (sigma 0.229) and 1.263 at tt (0.167) for the charging
-       trip, 1.355 (0.175) and 1.518 (0.132) for the falling trip, so every seed is at least
-       5.0 sigma from either trip; READY is high 4 ms after power-up on every seed
+     - smallest ln margin 1.115 at ss (sigma 0.233) for the charging trip and 1.276 (0.214) for
+       the falling trip, so every seed is at least 4.7 sigma from either trip; READY is high 4 ms
+       after power-up on every seed (an earlier clean-clone run of the same circuits and deck).
+       The deck solves its operating point with the rail at its full value, so this is a restart
+       from a live state; from a cold start the ratio at ss does not settle to 1 and 10 of 20 ss
+       seeds give no margin (settle-cold-start in signoff/pending, doc/failures.rst)
    * - R16
      - high
      - at ss, SPEED taken low with RESET_N low in the hysteresis band kicked VREF 25 mV and
@@ -161,26 +169,30 @@ are given.
        slewed gate (about 5 us) and switches the second stage's fast copies at their drains
      - comparator_speed at the three corners (live reference, both edges from both states);
        function cases with SPEED changed both ways from both states
-     - largest VREF move 0.30 mV at ss, 0.34 mV at tt, 0.12 mV at ff, RESET_N moves at most 0.007 %
-       of the rail; function at ss passes every SPEED case and misses only the release time
-       (see function_corners in signoff/pending)
+     - earlier, schematic: largest VREF move 0.30 mV at ss, 0.34 mV at tt, 0.12 mV at ff, RESET_N
+       moves at most 0.007 % of the rail (comparator_speed was not run again after the blocks
+       were drawn). Today: function at tt 20.0 %; at ss RESET_N releases about 98 us after the
+       rising threshold and the row reads -80 % (function_corners in signoff/pending)
    * - R17
      - high
      - dips to 0.3 to 0.7 V that return below the trip released RESET_N, at ff for up to 0.76 us
      - READY is held in a node that a dip discharges to the dipped rail and that only a core unit
        sets again, so every return re-arms the kick and VREF comes back from above
      - row reset_below_trip (9 dips, both speeds, every corner); the 12-dip reference deck
-     - reference deck, worst VREF - SENSE while READY is high: +12.8 mV at ss, +29.2 mV at tt,
-       +52.7 mV at ff. reset_below_trip in the CI run: 19.52 % at ff, -42.0 % at ss and -13.5 % at tt, missed only on the 10 ns return edges of the 0.3 and 0.5 V dips in fast mode (signoff/pending)
+     - earlier, schematic reference deck: worst VREF - SENSE while READY is high +12.8 mV at ss,
+       +29.2 mV at tt, +52.7 mV at ff. Today: reset_below_trip 19.86 % at tt, 19.85 % at ss and
+       19.68 % at ff, met, with the output stage's rail memory holding RESET_N low through the dips
+       and their return edges
    * - R18
      - medium
      - supply current 2.07 uA slow and 5.17 uA fast at ff 70 C and 1.89 V
      - the comparator's bias leg halved to 50 nA, and its fast tail cut to 1.4 times the slow one
      - current at ff_070C_1v89; stretch row current_slow_hot
-     - 2.36 uA slow at ff 70 C in the CI run (0.70 uA slow and 1.13 uA fast at tt). The comparator takes
-       0.74 uA slow there; most of the rest is the reference and start-up, about thirteen core
-       units at 95 nA each, which sets VREF and cannot shrink without moving it. current_slow_hot
-       stays missed
+     - today: 2.53 uA slow at ff 70 C, and 0.920 uA slow and 1.501 uA fast at tt. The Widlar bias
+       leg that the fast delay at code 0 needed added about 0.2 uA at tt (0.70 uA before). Earlier,
+       the comparator took 0.74 uA slow at ff 70 C; most of the rest is the reference and
+       start-up, about thirteen core units at 95 nA each, which sets VREF and cannot shrink
+       without moving it. current_slow_hot stays missed
    * - R19
      - medium
      - on a 5 mV/us droop the fast mode switches 6 to 11 mV late, and the error budget had no rate
@@ -190,7 +202,7 @@ are given.
      - not run today
 
 The same reading found three smaller faults. The fast delay at codes 0 and 31 is now the row
-delay_fast_end_codes at every corner (0.848 us at ss with code 0, 0.205 us at ff), the trim search
+delay_fast_end_codes at every corner (today 0.800 us at ss with code 0, 0.263 us at ff), the trim search
 takes a code read above or below the rail's range as out of range and goes on (tests in
 tests/measure.test), and bench/ramp.tcl reads the fast thresholds once.
 
@@ -198,8 +210,10 @@ The untrimmed spread was broken down with mismatch on one block at a time (bench
 seeds at tt). MP2, the single mirror unit of the self-biased generator, gave 38.9 of the 40.5 mV,
 then MP3 8.5 mV, MP1 5.8 mV, the comparator 9.9 mV and the divider 0.9 mV. Building MP1, MP2 and
 MP3 as two by two devices cut the sigma to 17.8 mV, but the 27 extra unit gates on PBIAS slowed
-the settling at ss and the startup row read 2.05 mV against 2 mV, so it was not kept. The stretch
-row untrimmed_sigma reads 45.6 mV at tt in the CI run of this landing, with the new comparator's larger offset spread.
+the settling at ss and the startup row read 2.05 mV against 2 mV, so it was not kept. That
+breakdown was on the schematic. Today the stretch row untrimmed_sigma reads 34.6 mV at tt (20
+seeds, met), with the deck started from a dead rail; before, 4 of its 20 seeds had settled on a
+false operating point that held the comparator (doc/failures.rst).
 
 Changes to the plan made during the design
 ------------------------------------------
@@ -254,3 +268,30 @@ of their own yet.
      - with the trim in the top leg, VFALL = VREF'(RTOP + RBOT)/RBOT is linear in RTOP, so the step
        does not grow towards code 0 as the plan said
      - divider_block
+   * - the output stage stores the rail's last level on a 200 fF node and holds IN and RESET_N low
+       while the rail is a pfet threshold below it
+     - RESET_N came back with the rail on the 10 ns return edges of 0.3 and 0.5 V dips (R17)
+     - stop bench, row reset_below_trip
+   * - the start-up kick is an nfet_01v8 of L=8
+     - an L=1 kick took 17 uA at a 1.98 V rail and drove the core units into strong inversion,
+       where the veto held the kick on
+     - startup row; lizbrow_startup.toml row startup_kick
+   * - core and mirror devices split into units and fingers of matched width, for the drawn blocks
+     - the model's width bins set the mirror currents by finger width (doc/failures.rst)
+     - startup and tempco rows with the blocks extracted
+   * - the fixture benches integrate with Gear and read thresholds extrapolated to zero rate
+     - trapezoidal ringing gave false crossings, and single reads at the rate missed read_rate
+     - rows read_rate, ramp_slow_release, comparator_hysteresis_low
+   * - every run whose rail starts at 0 V, with the comparator or divider in it, starts from the
+       all-zero state (``uic``)
+     - the operating point at a dead rail settled on false roots near 10 to 27 kV in the
+       comparator's resistors and -890 V in the divider
+     - trim, ripple, tempco, untrimmed
+   * - the comparator is drawn and extracted, with its source resistors drawn in terminal order
+     - drawn the other way the extracted comparator never released at ss
+     - every bench of signoff/lizbrow.toml; signoff/lizbrow_comparator.toml
+   * - the comparator's bias from a Widlar leg, a 14 by 14 um MIM holding pbias and a 12 by 12 um
+       MIM on VREF
+     - with the comparator extracted the fast delay at code 0 at ss was 2.22 us; the VREF load
+       roughly doubles the late release at ss (function_corners)
+     - row delay_fast_end_codes; function at ss

@@ -117,6 +117,11 @@ Late release after power-up at ss (attempts)
    40 us. A diode switched onto PBIAS for a fixed window after the kick came to 8.4 mV at 58 us
    without undershoot, but only when timed by an ideal source; timed from a node charged by a core
    unit it did nothing, because the first microsecond after the kick fills that node.
+   With the core and comparator drawn and extracted and the 12 by 12 um MIM on VREF that the fast
+   delay at code 0 needed, the function bench at ss releases about 98 us after the power-up's rail
+   passes 1.657 V (near the rising threshold) and about 100 us after the return from the collapse
+   to 0 V (``signoff run signoff/lizbrow.toml``, clean clone, function_006 of the ss run), so the
+   VREF load roughly doubled the late release. function_corners stays pending.
 
 Start-up locked with the kick on at fs
    At fs 27 and 70 C the reference stayed at 0.86 to 0.94 V with 133 uA and the kick on, and the

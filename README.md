@@ -27,7 +27,7 @@ lizbrow is a power-on reset and brown-out monitor for the 1.8 V core rail of SKY
 
 ## Behaviour at the pins
 
-RESET_N is held low from 0.8 V of rail up until the reference is proven. A start-up circuit pulls the core on while the rail rises, and READY, inside the monitor, comes high only once VREF has been seen at its live value. VREF always approaches its final value from above, so a reference that is still settling keeps the monitor in reset rather than releasing it early. At ss and 0 C this makes RESET_N release up to about 60 us after the rail passes the rising threshold on a fast power-up (see the results).
+RESET_N is held low from 0.8 V of rail up until the reference is proven. A start-up circuit pulls the core on while the rail rises, and READY, inside the monitor, comes high only once VREF has been seen at its live value. VREF always approaches its final value from above, so a reference that is still settling keeps the monitor in reset rather than releasing it early. At ss and 0 C with a 1.71 V rail this makes RESET_N release about 100 us after the rail passes the rising threshold on a fast power-up, which misses the function bench's 50 us (function_corners, in signoff/pending).
 
 A dip of the rail re-arms the start-up, so every recovery replays the power-up. The output stage also stores the rail's last level, and while the rail is more than a pfet threshold below it (a dip to under about 1 V) it holds RESET_N low, so the output does not come back with the rail at the dipped level.
 
@@ -35,43 +35,43 @@ A change of SPEED takes effect over about 5 us. The switch that adds the fast ta
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the `.ci/run` of this landing on a clean clone (`signoff run signoff/lizbrow.toml`, report in build/signoff/lizbrow/report.json) at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. That run ended SIGNOFF FAIL. It read each threshold once at the read rate, and ramp, ramp_slow and ratecheck stopped at tt on a false rail-direction check. After it the check was made local and the zero-rate extrapolated reads were restored (doc/failures.rst), and ramp at tt, ramp_slow at tt and ss and ratecheck at tt were run again alone; their figures below come from those reruns. The whole run was not repeated. Nothing is signed off until a run ends SIGNOFF PASS.
+The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `make layout`) and every bench of the monitor simulates their extracted netlists (devices and capacitance, no wire resistance); the divider and the Schmitt output stage are simulated from their schematics. The figures below come from `signoff run signoff/lizbrow.toml` on a clean clone of this landing (report in build/signoff/lizbrow/report.json), at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. Where a figure comes from another run, the row says so. That run ended SIGNOFF FAIL only on rows that the final configuration has since repaired at the bench (see the settle and comparator rows); the `.ci/run` of this landing repeats every row. Nothing is signed off until a run ends SIGNOFF PASS.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| trim_reach, error at the 27 C code | -10 to 10 mV | -5.6 to -6.7 over the corners | | | met |
-| trim_reach_mismatch, 5 seeds a corner | -10 to 10 mV | -6.6 worst, at ff seed 2 | | | met |
-| threshold_low, 0 to 70 C, both speeds | at least 1.59 V | | 1.6078 (lowest) | | met |
-| threshold_high, 0 to 70 C, both speeds | at most 1.65 V | | | 1.6375 (highest) | met |
-| threshold_low_mismatch and _high, 3 seeds at tt | 1.59 to 1.65 V | 1.6126 to 1.6303 | | | met |
-| hysteresis, 0 to 70 C, both speeds | 20 to 50 mV | | 39.8 (highest) | 36.0 (lowest) | met |
-| delay_fast, 1.8 to 1.5 V step | at most 1 us | | 0.401 (worst) | | met |
-| delay_slow, same step | at most 50 us | | 1.96 (worst) | | met |
-| ripple, lowest RESET_N | at least 80 % | | 99.5 (lowest) | | met |
-| ramp_hold and ramp_release | at most 20 %, 50 us | 0.0005 %, 3.3 us (rerun) | 0.0005 %, 6.4 us | 0.0032 %, 2.7 us | met |
-| current_slow, code 0 | at most 1 uA | 0.703 | | | met (tt only) |
-| current_fast, code 0 | at most 4 uA | 1.131 | | | met (tt only) |
-| function_typical | at least 0 % | 19.0 | | | met (tt only) |
-| function_corners | at least 0 % | | -80.0 | | missed at ss, pending |
-| startup, VREF against a forced start | at most 2 mV | | 0.47 (worst) | | met |
-| model_agreement | -8 to 8 mV | | | | not built, pending |
-| untrimmed_sigma, 20 seeds at tt (stretch) | at most 40 mV | 45.6 | | | missed, stretch |
-| reference_rejection at 100 Hz (stretch) | at least 35 dB | | 37.4 (lowest) | | met, stretch |
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| trim_reach, error at the 27 C code | -10 to 10 mV | -5.83 to 2.37 over the corners | ff worst | met |
+| trim_reach_mismatch, 5 seeds a corner | -10 to 10 mV | -4.62 to 7.27 over 15 seeds | ss seed 1 worst | met |
+| threshold_low, 0 to 70 C, both speeds | at least 1.59 V | 1.6048 lowest | ss | met |
+| threshold_high, 0 to 70 C, both speeds | at most 1.65 V | 1.6416 highest | ss | met |
+| threshold_low_mismatch and _high, 3 seeds | 1.59 to 1.65 V | 1.6086 to 1.6407 | tt | met |
+| hysteresis, 0 to 70 C, both speeds | 20 to 50 mV | 28.4 to 37.3 | ff lowest, ss highest | met |
+| delay_fast, 1.8 to 1.5 V step | at most 1 us | 0.301 to 0.429 | ss worst | met |
+| delay_slow, same step | at most 50 us | 0.93 to 1.67 | ss worst | met |
+| ripple, lowest RESET_N | at least 80 % | 99.49 lowest | ss | met |
+| ramp_hold and ramp_release | at most 20 %, 50 us | 0.0032 % highest (ff), 15.5 us latest (ss) | | met |
+| current_slow, code 0 | at most 1 uA | 0.920 | tt | met, 8 % margin |
+| current_fast, code 0 | at most 4 uA | 1.501 | tt | met |
+| function_typical | at least 0 % | 20.0 | tt | met |
+| function_corners | at least 0 % | -80.0 (release about 98 and 100 us after the rising threshold) | ss | missed, pending |
+| startup, VREF against a forced start | at most 2 mV | 1.30 worst | ss | met |
+| model_agreement | -8 to 8 mV | | | not built, pending |
+| untrimmed_sigma, 20 seeds (stretch) | at most 40 mV | 34.6 | tt | met, stretch |
+| reference_rejection at 100 Hz (stretch) | at least 35 dB | 37.35 lowest | ss | met, stretch |
 
 The project adds rows of its own for cases found in review.
 
-| row | limit | result | status |
-|---|---|---|---|
-| reset_below_trip, rail stopping at 1.55 V after a cold start, partial collapses and dips to 0.3 to 0.7 V | at least 0 % | 19.5 at ff, -13.5 at tt, -42.0 at ss | missed on the dip return edges, pending |
-| read_rate, change of a threshold read when the ramp rate is halved | at most 0.5 mV | 0.947 at ss (single reads), 0.911 with the extrapolated reads (separate run) | missed at ss, pending |
-| droop_edges_min and droop_edges_max, tt and ff | exactly 1 | 1 | met |
-| ramp_slow_hold and ramp_slow_release, 10 ms ramp, both speeds | at most 20 %, 50 us | ss 1.7e-6 % and 10.8 us (rerun), ff 0.0028 % and 4.9 us; tt stopped in its slow read on two falling edges | missed at tt, pending |
-| delay_fast_end_codes, codes 0 and 31 | at most 1 us | 0.822 at ss (worst) | met |
-| current_slow_hot, ff 70 C 1.89 V (stretch) | at most 1 uA | 2.36 | missed, stretch |
-| settle margins, 20 seeds at tt and ss | ln margin at least 1, sigma at most 0.25 | 1.137 and 1.355 worst, sigma 0.229 | met |
-| comparator_hysteresis_low and _high, 10 seeds at tt and ss | 20 to 50 mV | 29.4 to 42.4 | met |
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| reset_below_trip, rail stopping at 1.55 V after a cold start, partial collapses and dips to 0.3 to 0.7 V | at least 0 % | 19.68 to 19.86 | ff lowest | met |
+| read_rate, change of a threshold read when the ramp rate is halved | at most 0.5 mV | 0.170 (tt), 0.364 (ss) | | met |
+| droop_edges_min and droop_edges_max | exactly 1 | 1 | tt and ff | met |
+| ramp_slow_hold and ramp_slow_release, 10 ms ramp, both speeds | at most 20 %, 50 us | 0.0028 % highest (ff), 25.5 us latest (ss) | | met |
+| delay_fast_end_codes, codes 0 and 31 | at most 1 us | 0.263 to 0.800 | ss code 0 worst | met |
+| current_slow_hot (stretch) | at most 1 uA | 2.53 | ff 70 C 1.89 V | missed, stretch |
+| settle_ready_held, settle margins and sigmas, 20 seeds at tt and ss | READY high; ln margin at least 1; sigma at most 0.25 | READY high in every seed; charging 1.115 worst, sigma 0.233; falling 1.276 worst, sigma 0.214 | ss | met, from the operating point at the full rail (an earlier clean-clone run of the same circuits and deck) |
+| comparator_hysteresis_low and _high, 10 seeds | 20 to 50 mV | 26.3 to 37.3 (tt), 27.8 to 39.5 (ss) | | met (`signoff sim` comparator_mismatch at tt and ss, Gear) |
 
-The crossing corners outside CI are in doc/crossings.rst.
+The crossing corners outside CI are in doc/crossings.rst. The settle rows judge a restart from a live state; from a cold start at ss the settle ratio does not settle to 1 (settle-cold-start in signoff/pending, doc/failures.rst).
 
 ## Commands
 
@@ -80,7 +80,7 @@ The crossing corners outside CI are in doc/crossings.rst.
 | `make` | runs the main benches at typical and prints one table of their rows |
 | `make test` | runs the tcltest suite of the measurement code, draws the layouts, then runs `signoff run` on each configuration in signoff/ |
 | `make bench BENCH=delay CORNER=ss_000C_1v71` | one bench at one corner |
-| `make layout` | draws the self-bias, delta-Vth and comparator blocks into build/layout with Magic |
+| `make layout` | draws the start-up, self-bias, delta-Vth and comparator blocks into build/layout with Magic |
 | `make layout-plots` | redraws doc/layout/*.png from the layouts |
 | `make -j8 review` | the design-review runs, with logs in build/review (doc/design_review.rst) |
 
