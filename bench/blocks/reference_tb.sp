@@ -23,10 +23,11 @@ xdelta_forced high 0 pbias_forced vref_forced settle_forced lizbrow_delta_vth
 
 .control
 set num_threads=1
-save v(vref) v(nbias) v(ready) v(vdd) i(vsup) i(vforce) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbias.xmn3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdelta.xmn4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xstart.xmn16.msky130_fd_pr__nfet_01v8[id]
+save v(vref) v(nbias) v(ready) v(vdd) i(vsup) i(vforce) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbias.xmn3_0_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdelta.xmn4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xstart.xmn16.msky130_fd_pr__nfet_01v8[id]
 dc temp 0 70 0.5
 let i1 = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-let i2 = 2*@m.xbias.xmn3_0.msky130_fd_pr__nfet_01v8_lvt[id]
+* MN3 is sixteen equal fingers
+let i2 = 16*@m.xbias.xmn3_0_0.msky130_fd_pr__nfet_01v8_lvt[id]
 let i3 = 6*@m.xdelta.xmn4_0.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * index 54 is 27 C
