@@ -101,8 +101,10 @@ proc ::fixture::run {name args} {
         ".include [file join $root circuit lizbrow.spice]" \
         ".temp [dict get $options -temp]" \
         "" \
-        "* the trapezoidal rule rings the comparator's latch at the 10 us steps of slow reads" \
-        ".options klu method=gear" \
+        "* the trapezoidal rule rings the comparator's latch at the 10 us steps of slow reads, and with" \
+        "* the default reltol a 1 us step across the output's fall once landed on a false solution that" \
+        "* fired the start-up kick (doc/failures.rst)" \
+        ".options klu method=gear reltol=1e-4" \
         "" \
         "* rail through its feed resistance" \
         "Vrail rail 0 [pwl $rail]" \

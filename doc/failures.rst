@@ -254,6 +254,16 @@ False solution in a threshold read
    Schmitt node read 3.9 V on a 1.63 V rail. The same deck with a 0.1 us maximum step has one clean
    fall, so the circuit was left as it was and the bench's chatter check stays.
 
+False kick in a threshold read at a crossing corner
+   The 17.5 C fast falling read of trim_tempco at ss 0 C with res and cap low (crossings,
+   schematic) stopped on chatter: as OUT fell, one 70 ns step took READY to 0 V, the core's PBIAS
+   to 0.64 V and VREF to 0.885 V, the kick fired, VREF rang down to 20 mV under its value over
+   40 us, and RESET_N rose at 1.611 V before falling again at 1.599 V. The same deck with a 0.1 us
+   maximum step, or with reltol 1e-4 at the 1 us step, keeps VREF within 1 mV and falls once at
+   1.6207 V, and without the comparator's VREF MIM it also fell once; so it was a false solution,
+   not a circuit event. The fixture benches now run with reltol 1e-4 (about 30 % more time in
+   that deck) and keep their chatter check.
+
 RESET_N on the return edge of a deep dip
    After a dip to 0.3 or 0.5 V RESET_N sits at the dipped rail, about 0.31 V, and a return in 10 ns
    passes 0.8 V within 4 ns, before any stage powered by the rail can pull the output down. OUT
