@@ -134,11 +134,14 @@ extracted; others come from earlier runs on the schematic, which the cell says.
        and a 10 us power-up released RESET_N 120 mV below its threshold
      - lvt loads at W/L 4 on source resistors, a W=5 L=2 pair, and a tail held in both modes
      - comparator_block with VREF set to 0.50 and 0.68 V; crossings (doc/crossings.rst)
-     - rail hysteresis 33.3 mV fast and 35.4 mV slow at fs 70 C (VREF 0.50 V), 34.1 and
-       33.8 mV at sf 0 C (VREF 0.68 V, with the tail doubled, before the final 1.4 times); tail
-       VSD 0.29 V at a 1.5 V rail at ss. The crossings release no corner below its threshold, but
-       at fs 27 and 70 C the start-up locks with the kick on and the monitor stays in reset, and
-       the skew exceeds the trim at sf and fs (doc/crossings.rst, signoff/pending)
+     - earlier, schematic, before the Widlar bias: rail hysteresis 33.3 mV fast and 35.4 mV slow
+       at fs 70 C (VREF 0.50 V). Today's crossings (schematic, ``make -j6 crossings``): every
+       10 us power-up holds RESET_N low until its rising threshold at all ten crossings, and the
+       reference starts everywhere (the fs lock-up is gone). The comparator alone keeps 24.4 to
+       37.8 mV fast and 29.3 to 37.5 mV slow at VREF 0.59 V. In the whole monitor at fs 27 C
+       trimmed to code 31 the threshold falls to 1.519 V at 70 C, and there, with VREF near
+       0.495 V and a 1.53 V rail, the fast hysteresis falls to 6.0 mV; the skew also exceeds the
+       trim at sf and fs (doc/crossings.rst, crossing-skew-reach in signoff/pending)
    * - R14
      - high
      - the comparator alone gave 13.6 mV sigma of rail hysteresis over 20 seeds at tt, 11.9 to
