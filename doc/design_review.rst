@@ -5,8 +5,8 @@ The plan was reviewed before any design work by reading and hand calculation, an
 findings (R1 to R11) were taken into the plan. A second reading of the plan added case S1. Each
 finding has a run that shows it. The runs are `signoff sim` of the named bench at the named
 corner, nominal sample (``make -j8 review`` runs them all and keeps the logs in build/review), or a
-row of ``signoff run signoff/lizbrow.toml``. Figures marked "today" come from the clean-clone run
-of ``signoff run signoff/lizbrow.toml`` of this landing, with the start-up, self-bias, delta-Vth
+row of ``signoff run signoff/lizbrow.toml``. Figures marked "today" come from the ``.ci/run`` of
+this landing on a clean clone (``signoff run signoff/lizbrow.toml``), with the start-up, self-bias, delta-Vth
 and comparator extracted from their layouts and the divider and Schmitt stage from their
 schematics. Every other figure comes from an earlier run on the schematic, and ``make -j8 review``
 was not run again after the blocks were drawn.
@@ -35,13 +35,13 @@ Findings
      - 6.5 mV of input hysteresis gives 15 mV at the rail, below the 20 mV limit
      - about 14 mV at the input from cross-coupled loads of ratio 1.25, with a slow-mode trim device
      - comparator_block at the three corners; tempco rows
-     - earlier, schematic: input hysteresis fast/slow tt 13.9/15.0, ss 13.4/14.1, ff 15.0/16.0 mV. Today: at the rail 28.4 (ff) to 37.3 mV (ss) over 0 to 70 C, both speeds
+     - earlier, schematic: input hysteresis fast/slow tt 13.9/15.0, ss 13.4/14.1, ff 15.0/16.0 mV. Today: at the rail 28.4 (ff) to 37.1 mV (ss) over 0 to 70 C, both speeds
    * - R3
      - high
      - a pfet_01v8 pair starves at a 1.5 V rail at ss and 0 C while the second stage stays on, so OUT reads rail good in a brown-out
      - pfet_01v8_lvt pair in its own well, second-stage load copied from the first-stage currents
      - comparator_block at ss (rail swept 1.98 to 0.8 V with SENSE 20 mV below VREF); delay at ss
-     - earlier, schematic: tail VSD at a 1.5 V rail 0.345 V fast, 0.452 V slow; highest OUT in the sweep 1.65% of the rail. Today: delay_fast 0.429 us and delay_slow 1.674 us at ss
+     - earlier, schematic: tail VSD at a 1.5 V rail 0.345 V fast, 0.452 V slow; highest OUT in the sweep 1.65% of the rail. Today: delay_fast 0.462 us and delay_slow 1.783 us at ss
    * - R4
      - high
      - trim switches next to SENSE barely conduct, so the threshold moves with temperature at ss
@@ -71,13 +71,13 @@ Findings
      - slow-mode reads at 0.2 mV/us lag 4.3 mV and read the hysteresis 8.5 mV high
      - reads at 0.25 mV/us fast and 0.02 mV/us slow, checked by halving
      - row read_rate at tt and ss
-     - today, with the reads extrapolated to zero rate: 0.170 mV at tt and 0.364 mV at ss, met
+     - today, with the reads extrapolated to zero rate: 0.296 mV at tt and 0.337 mV at ss, met
    * - R9
      - medium
      - an uncompensated divider takes 0.43 us of the 1 us fast delay at ss
      - compensated divider with a capacitor to VDD at every fifth unit
      - delay_codes at tt and ss (codes 0 and 31, the same overdrive as 1.8 to 1.5 V)
-     - today: fast delay at ss 0.800 us at code 0 and 0.497 us at code 31, at tt 0.527 and 0.396 us (row delay_fast_end_codes; `signoff sim` delay_codes for the per-code figures)
+     - today: worst of codes 0 and 31, 0.830 us at ss (code 0), 0.572 us at tt and 0.281 us at ff (row delay_fast_end_codes)
    * - R10
      - medium
      - comparator kickback moves SENSE by 21 mV and RESET_N chatters on a slow droop
@@ -89,7 +89,7 @@ Findings
      - the error budget did not close: a first-order VREF sits 1.5% low at the ends of the range
      - budget re-cut against the 27 C trim; zero-TC VREF
      - tempco at the three corners and three seeds
-     - today: falling threshold 1.6048 to 1.6416 V over corners, 1.6086 to 1.6407 V over three seeds, against 1.59 to 1.65 V
+     - today: falling threshold 1.6048 to 1.6493 V over corners (ff trimmed to code 14, 7.8 mV high at 27 C), 1.6089 to 1.6405 V over three seeds at tt, against 1.59 to 1.65 V
    * - S1
      - high
      - READY proved the bias current, not VREF: with the rail stopping at 1.55 V at ss, VREF was still charging and RESET_N could release below the trip
@@ -102,8 +102,7 @@ Second review
 
 A second reading ran the monitor outside its own benches and found the cases below (R12 to R19).
 Each is now a row of signoff/lizbrow.toml or a run named here. Figures marked "today" come from
-the clean-clone run of ``signoff run signoff/lizbrow.toml`` of this landing, with the core blocks
-extracted; others come from earlier runs on the schematic, which the cell says.
+the ``.ci/run`` of this landing on a clean clone, with the core blocks extracted; others come from earlier runs on the schematic, which the cell says.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +122,8 @@ extracted; others come from earlier runs on the schematic, which the cell says.
        ways); the kick stays on until then
      - rows ramp_slow_hold and ramp_slow_release (10 ms ramp, both speeds, every corner);
        reference_ramp and ramp_sweep for 10 us to 100 ms
-     - today: ramp_slow hold 2.9e-5 % at tt, 1.4e-6 % at ss, 0.0028 % at ff; release 8.8, 25.5
-       and 7.0 us, met at every corner. Earlier, on the schematic reference block, READY's last
+     - today: ramp_slow hold 2.9e-5 % at tt, 1.4e-6 % at ss, 0.0028 % at ff; release 9.2, 26.2
+       and 7.2 us, met at every corner. Earlier, on the schematic reference block, READY's last
        rise came at 0.75 to 0.92 V at ss, 0.64 to 0.83 V at tt and 0.51 to 0.73 V at ff over
        10 us to 100 ms ramps, with VREF above 0.48 V each time. ramp_sweep on the whole monitor
        was not run again after the blocks were drawn
@@ -148,8 +147,9 @@ extracted; others come from earlier runs on the schematic, which the cell says.
        63.1 mV
      - load units of 4 um2 and more, ratio 1.2 in width and source resistance
      - rows comparator_hysteresis_low and comparator_hysteresis_high, 10 seeds at tt and ss
-     - today: 26.3 to 37.3 mV at tt and 27.8 to 39.5 mV at ss, sigma 2.85 to 2.99 mV, with the
-       comparator extracted (``signoff sim`` comparator_mismatch at tt and ss, Gear)
+     - today: 26.3 to 37.3 mV at tt and 27.8 to 39.5 mV at ss, with the comparator extracted and
+       the deck on Gear (sigma 2.85 to 2.99 mV from ``signoff sim`` comparator_mismatch at tt and
+       ss, the same seeds)
    * - R15
      - high
      - at ss seed 14 the settle comparison balanced at its trip, and RESET_N fell for good 1 to
@@ -160,7 +160,7 @@ extracted; others come from earlier runs on the schematic, which the cell says.
        _sigma (reference_settle, 20 seeds at tt and ss)
      - smallest ln margin 1.115 at ss (sigma 0.233) for the charging trip and 1.276 (0.214) for
        the falling trip, so every seed is at least 4.7 sigma from either trip; READY is high 4 ms
-       after power-up on every seed (an earlier clean-clone run of the same circuits and deck).
+       after power-up on every seed (today).
        The deck solves its operating point with the rail at its full value, so this is a restart
        from a live state; from a cold start the ratio at ss does not settle to 1 and 10 of 20 ss
        seeds give no margin (settle-cold-start in signoff/pending, doc/failures.rst)
@@ -205,7 +205,7 @@ extracted; others come from earlier runs on the schematic, which the cell says.
      - not run today
 
 The same reading found three smaller faults. The fast delay at codes 0 and 31 is now the row
-delay_fast_end_codes at every corner (today 0.800 us at ss with code 0, 0.263 us at ff), the trim search
+delay_fast_end_codes at every corner (today 0.830 us at ss, 0.281 us at ff), the trim search
 takes a code read above or below the rail's range as out of range and goes on (tests in
 tests/measure.test), and bench/ramp.tcl reads the fast thresholds once.
 

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures are from the schematic.
+Each entry gives what failed, its cause and the fix. Figures are from the schematic unless the entry names the extracted core.
 
 Reference
 ---------
@@ -245,7 +245,9 @@ Fast delay at code 0 at ss
    pbias), which keeps about 0.8 of its current at 1.28 V, holds pbias with a 14 by 14 um MIM to
    VDD, loads VREF with a 12 by 12 um MIM to VSS (a 13 mV dip instead of 24 mV), and has its latch
    tracks cut to their stubs. delay_codes then gives 0.800 us at code 0 and 0.497 us at code 31 at
-   ss, and 0.527 and 0.396 us at tt (``signoff sim`` delay_codes, extracted core). A shorter
+   ss, and 0.527 and 0.396 us at tt (``signoff sim`` delay_codes, extracted core, before the fixture's
+   reltol change); the ``.ci/run`` of this landing reads 0.830 us at ss and 0.572 us at tt for the
+   worse end code. A shorter
    source resistor gave more current but left the fast hysteresis at fs and 70 C near 20 mV.
 
 False solution in a threshold read

@@ -35,18 +35,18 @@ A change of SPEED takes effect over about 5 us. The switch that adds the fast ta
 
 ## Results
 
-The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `make layout`) and every bench of the monitor simulates their extracted netlists (devices and capacitance, no wire resistance); the divider and the Schmitt output stage are simulated from their schematics. The figures below come from `signoff run signoff/lizbrow.toml` on a clean clone of this landing (report in build/signoff/lizbrow/report.json), at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. Where a figure comes from another run, the row says so. That run ended SIGNOFF FAIL only on rows that the final configuration has since repaired at the bench (see the settle and comparator rows); the `.ci/run` of this landing repeats every row. Nothing is signed off until a run ends SIGNOFF PASS.
+The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `make layout`) and every bench of the monitor simulates their extracted netlists (devices and capacitance, no wire resistance); the divider and the Schmitt output stage are simulated from their schematics. The figures below come from the `.ci/run` of this landing on a clean clone with an empty HOME (`signoff run signoff/lizbrow.toml`, report in build/signoff/lizbrow/report.json), at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. That run ended SIGNOFF OPEN for lizbrow (function_corners and model_agreement missed, both in signoff/pending) and SIGNOFF PASS for each drawn block's configuration; it took 18.8 minutes on 8 cores and 135 CPU-minutes. Nothing is signed off until a run ends SIGNOFF PASS.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| trim_reach, error at the 27 C code | -10 to 10 mV | -5.83 to 2.37 over the corners | ff worst | met |
-| trim_reach_mismatch, 5 seeds a corner | -10 to 10 mV | -4.62 to 7.27 over 15 seeds | ss seed 1 worst | met |
+| trim_reach, error at the 27 C code | -10 to 10 mV | -2.88 to 7.83 over the corners | ff worst (code 14) | met |
+| trim_reach_mismatch, 5 seeds a corner | -10 to 10 mV | -4.58 to 7.24 over 15 seeds | ss seed 1 worst | met |
 | threshold_low, 0 to 70 C, both speeds | at least 1.59 V | 1.6048 lowest | ss | met |
-| threshold_high, 0 to 70 C, both speeds | at most 1.65 V | 1.6416 highest | ss | met |
-| threshold_low_mismatch and _high, 3 seeds | 1.59 to 1.65 V | 1.6086 to 1.6407 | tt | met |
-| hysteresis, 0 to 70 C, both speeds | 20 to 50 mV | 28.4 to 37.3 | ff lowest, ss highest | met |
-| delay_fast, 1.8 to 1.5 V step | at most 1 us | 0.301 to 0.429 | ss worst | met |
-| delay_slow, same step | at most 50 us | 0.93 to 1.67 | ss worst | met |
+| threshold_high, 0 to 70 C, both speeds | at most 1.65 V | 1.6493 highest | ff | met, 0.7 mV margin |
+| threshold_low_mismatch and _high, 3 seeds | 1.59 to 1.65 V | 1.6089 to 1.6405 | tt | met |
+| hysteresis, 0 to 70 C, both speeds | 20 to 50 mV | 28.4 to 37.1 | ff lowest, ss highest | met |
+| delay_fast, 1.8 to 1.5 V step | at most 1 us | 0.290 to 0.462 | ss worst | met |
+| delay_slow, same step | at most 50 us | 1.03 to 1.78 | ss worst | met |
 | ripple, lowest RESET_N | at least 80 % | 99.49 lowest | ss | met |
 | ramp_hold and ramp_release | at most 20 %, 50 us | 0.0032 % highest (ff), 15.5 us latest (ss) | | met |
 | current_slow, code 0 | at most 1 uA | 0.920 | tt | met, 8 % margin |
@@ -58,20 +58,20 @@ The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `ma
 | untrimmed_sigma, 20 seeds (stretch) | at most 40 mV | 34.6 | tt | met, stretch |
 | reference_rejection at 100 Hz (stretch) | at least 35 dB | 37.35 lowest | ss | met, stretch |
 
-The project adds rows of its own for cases found in review.
+The release times in the function_corners row were read from the saved waveform of an earlier clean-clone run of the same circuits (doc/failures.rst). The project adds rows of its own for cases found in review.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
 | reset_below_trip, rail stopping at 1.55 V after a cold start, partial collapses and dips to 0.3 to 0.7 V | at least 0 % | 19.68 to 19.86 | ff lowest | met |
-| read_rate, change of a threshold read when the ramp rate is halved | at most 0.5 mV | 0.170 (tt), 0.364 (ss) | | met |
+| read_rate, change of a threshold read when the ramp rate is halved | at most 0.5 mV | 0.296 (tt), 0.337 (ss) | | met |
 | droop_edges_min and droop_edges_max | exactly 1 | 1 | tt and ff | met |
-| ramp_slow_hold and ramp_slow_release, 10 ms ramp, both speeds | at most 20 %, 50 us | 0.0028 % highest (ff), 25.5 us latest (ss) | | met |
-| delay_fast_end_codes, codes 0 and 31 | at most 1 us | 0.263 to 0.800 | ss code 0 worst | met |
+| ramp_slow_hold and ramp_slow_release, 10 ms ramp, both speeds | at most 20 %, 50 us | 0.0028 % highest (ff), 26.2 us latest (ss) | | met |
+| delay_fast_end_codes, codes 0 and 31 | at most 1 us | 0.281 to 0.830 | ss worst | met |
 | current_slow_hot (stretch) | at most 1 uA | 2.53 | ff 70 C 1.89 V | missed, stretch |
-| settle_ready_held, settle margins and sigmas, 20 seeds at tt and ss | READY high; ln margin at least 1; sigma at most 0.25 | READY high in every seed; charging 1.115 worst, sigma 0.233; falling 1.276 worst, sigma 0.214 | ss | met, from the operating point at the full rail (an earlier clean-clone run of the same circuits and deck) |
-| comparator_hysteresis_low and _high, 10 seeds | 20 to 50 mV | 26.3 to 37.3 (tt), 27.8 to 39.5 (ss) | | met (`signoff sim` comparator_mismatch at tt and ss, Gear) |
+| settle_ready_held, settle margins and sigmas, 20 seeds at tt and ss | READY high; ln margin at least 1; sigma at most 0.25 | READY high in every seed; charging 1.115 worst, sigma 0.233; falling 1.276 worst, sigma 0.214 | ss | met, as a restart from a live state (see below) |
+| comparator_hysteresis_low and _high, 10 seeds at tt and ss | 20 to 50 mV | 26.3 to 39.5 | tt lowest, ss highest | met |
 
-The crossing corners outside CI are in doc/crossings.rst. The settle rows judge a restart from a live state; from a cold start at ss the settle ratio does not settle to 1 (settle-cold-start in signoff/pending, doc/failures.rst).
+The crossing corners outside CI are in doc/crossings.rst (schematic). The settle rows' deck solves its operating point with the rail at its full value, so they judge a restart from a live state; from a cold start at ss the settle ratio does not settle to 1 (settle-cold-start in signoff/pending, doc/failures.rst). `make -j8 review` was not run again after the blocks were drawn.
 
 ## Commands
 
