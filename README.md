@@ -98,6 +98,6 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | bench/ | the sign-off benches: Tcl command benches on bench/fixture.tcl, plain ngspice decks, and block decks in bench/blocks |
 | bench/measure.tcl | threshold read on a rail ramp and the trim-code search |
 | tests/ | tcltest suite of bench/measure.tcl, with its hand-written ramps in tests/cases |
-| layout/ | one Magic Tcl script a drawn block, from the kit's device generators |
+| layout/ | one Magic Tcl script a drawn block, from the kit's device generators, with their shared paint, via, placement and guard-ring helpers in draw.tcl |
 | signoff/ | the locked limits, the sign-off configuration of the monitor, one configuration a drawn block, and the pending list |
 | doc/ | design review table, design failures, crossing corners, and plots of the layouts in doc/layout |
