@@ -53,7 +53,7 @@ Findings
      - a missing or late reference releases RESET_N, since the comparator's own bias runs once the rail passes one VSG
      - READY from the start-up forces OUT low; READY needs the core current, VREF settled and the rail level
      - ramp and stop at tt; planted fault with the kick device removed
-     - earlier: lowest VREF - SENSE before release -317 mV (held by READY). Today: ramp_hold 0.0005% at tt, reset_below_trip 19.86% at tt; the planted fault kick_disabled (the kick's gate tied to VSS in the schematic and the drawn start-up) fails the startup row
+     - earlier: lowest VREF - SENSE before release -317 mV (held by READY). Today: ramp_hold 0.0005% at tt, reset_below_trip 19.86% at tt; the planted fault kick_disabled (the kick's gate tied to VSS in the schematic and the drawn start-up) fails the startup row at ss, where VREF stays near 0.08 V (17.3 mV error) and RESET_N stays under 0.0001 % of the rail; at tt the core starts from leakage without the kick and the row passes (``signoff sim`` startup on a patched copy)
    * - R6
      - high
      - a kick ended by core charge lasts 220 to 320 us at ss and 0 C, with VREF 60 mV high

@@ -356,6 +356,17 @@ Trapezoidal ringing in the comparator mismatch deck
    runs both: 27.8 and 30.3 mV for seed 4, 30.4 and 33.0 mV for seed 1 (the same results within
    0.1 mV as Gear or the trapezoidal rule with a quarter of the maximum step).
 
+Planted fault on the schematic only
+   The kick fault removed MN16 from the schematic, but with the start-up drawn every bench
+   simulates its extracted layout, so nothing failed under the fault. The patch now ties the
+   kick's gate to VSS in both the schematic and the layout script (removing the device from the
+   layout left 30 DRC errors) and rebuilds the layout; the startup row then fails at ss.
+
+Device names in the reference deck
+   reference_tb.sp still read MN3 as two devices after the divider was split into sixteen 6 um
+   fingers, so every reference_block crossing stopped on an unknown vector. It reads one finger
+   times sixteen.
+
 A bench proc named read
    ``fixture::read`` shadowed Tcl's ``read`` inside its namespace, so reading a log started another
    simulation. The proc is ``fixture::thresholds``.

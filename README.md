@@ -58,7 +58,7 @@ The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `ma
 | untrimmed_sigma, 20 seeds (stretch) | at most 40 mV | 34.6 | tt | met, stretch |
 | reference_rejection at 100 Hz (stretch) | at least 35 dB | 37.35 lowest | ss | met, stretch |
 
-The release times in the function_corners row were read from the saved waveform of an earlier clean-clone run of the same circuits (doc/failures.rst). The project adds rows of its own for cases found in review.
+The release times in the function_corners row were read from the saved waveform of an earlier clean-clone run of the same circuits, before the fixture moved to reltol 1e-4 (doc/failures.rst). The project adds rows of its own for cases found in review.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
