@@ -50,11 +50,11 @@ REVIEW_RUNS := \
 review: $(addprefix build/review/,$(addsuffix .txt,$(REVIEW_RUNS)))
 
 # each run gets its own copy of the tree, since signoff sim reuses one folder a bench
-build/review/%.txt:
+build/review/%.txt: | layout
 	@mkdir -p build/review/work
 	@set -e; run=$*; finding=$${run%%.*}; rest=$${run#*.}; bench=$${rest%%.*}; corner=$${rest#*.}; \
 		copy=build/review/work/$*; rm -rf $$copy; mkdir -p $$copy; \
-		cp -r bench circuit signoff $$copy/; \
+		cp -r bench circuit signoff $$copy/; mkdir -p $$copy/build; cp -r build/layout $$copy/build/; \
 		status=0; (cd $$copy && signoff sim $(CONFIG) $$bench --corner $$corner --samples 0) > $@.part || status=$$?; \
 		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$finding $$bench $$corner: exit $$status"
 

@@ -126,7 +126,13 @@ the ``.ci/run`` of this landing on a clean clone, with the core blocks extracted
        and 7.2 us, met at every corner. Earlier, on the schematic reference block, READY's last
        rise came at 0.75 to 0.92 V at ss, 0.64 to 0.83 V at tt and 0.51 to 0.73 V at ff over
        10 us to 100 ms ramps, with VREF above 0.48 V each time. ramp_sweep on the whole monitor
-       was not run again after the blocks were drawn
+       with the core extracted (``make review``, R12 runs, 10 us to 100 ms, both speeds): highest
+       RESET_N before the rising threshold 0.0032 % of the rail at ff, 0.00055 % at ss and
+       0.00051 % at tt, except tt fast on the 100 ms ramp, where RESET_N rose 5.2 us before the
+       bench's own zero-rate rising threshold (1.6563 V), which at 18 mV/ms is 0.09 mV of rail,
+       inside the read's resolution and 30 mV above the falling threshold; it stays a listed miss
+       of this run. Latest release 16.3 us at tt, 14.3 us at ff and 86.0 us at ss (fast, 100 ms
+       ramp, 1.5 mV of rail; 32.1 us slow)
    * - R13
      - high
      - at fs and 70 C the input pair kept 0.1 V at VREF 0.50 V, the hysteresis fell to 2 to 3 mV
@@ -158,12 +164,11 @@ the ``.ci/run`` of this landing on a clean clone, with the core blocks extracted
        from the settled ratio; READY is held in a node set by one core unit
      - rows settle_ready_held, settle_charging_margin and _sigma, settle_falling_margin and
        _sigma (reference_settle, 20 seeds at tt and ss)
-     - smallest ln margin 1.115 at ss (sigma 0.233) for the charging trip and 1.276 (0.214) for
-       the falling trip, so every seed is at least 4.7 sigma from either trip; READY is high 4 ms
-       after power-up on every seed (today).
-       The deck solves its operating point with the rail at its full value, so this is a restart
-       from a live state; from a cold start the ratio at ss does not settle to 1 and 10 of 20 ss
-       seeds give no margin (settle-cold-start in signoff/pending, doc/failures.rst)
+     - smallest ln margin 1.054 at ss (sigma 0.233) for the charging trip and 1.274 (0.207) for
+       the falling trip, so every seed is at least 4.5 sigma from either trip; READY is high 4 ms
+       after a power-up from the all-zero state on every seed (``signoff sim`` reference_settle at
+       tt and ss, extracted core; the deck now runs Gear, see doc/failures.rst, "Settle ratio read
+       after a cold start")
    * - R16
      - high
      - at ss, SPEED taken low with RESET_N low in the hysteresis band kicked VREF 25 mV and
@@ -173,8 +178,9 @@ the ``.ci/run`` of this landing on a clean clone, with the core blocks extracted
      - comparator_speed at the three corners (live reference, both edges from both states);
        function cases with SPEED changed both ways from both states
      - earlier, schematic: largest VREF move 0.30 mV at ss, 0.34 mV at tt, 0.12 mV at ff, RESET_N
-       moves at most 0.007 % of the rail (comparator_speed was not run again after the blocks
-       were drawn). Today: function at tt 20.0 %; at ss RESET_N releases about 98 us after the
+       moves at most 0.007 % of the rail. With the comparator and core extracted
+       (``make review``, R16 runs): largest VREF move 0.34 mV at ss, 0.38 mV at tt and 0.18 mV at
+       ff, RESET_N moves at most 0.0026 % of the rail. Today: function at tt 20.0 %; at ss RESET_N releases about 98 us after the
        rising threshold and the row reads -80 % (function_corners in signoff/pending)
    * - R17
      - high

@@ -89,19 +89,23 @@ Settle comparison at its trip under mismatch
    against sixteen settle units, and seven against one, keep every seed 5.0 sigma or more from
    either trip at tt and ss (reference_settle rows).
 
-Settle ratio after a cold start at ss (open)
-   bench/blocks/reference_settle_tb.sp solves its operating point with the rail at its full
-   value, and the transient then takes the rail to 0 V and ramps it up over 10 us, so the settle
-   rows judge a restart from a live state. Started instead from the all-zero state (``uic``), the
-   reference and start-up alone settle to the same VREF and READY is high at 4 ms in every seed,
-   but I4/I3 at 4 ms spreads from 0.17 to 2.17 over the 20 seeds at ss 0 C (tt: 0.97 to 1.01),
-   and in 10 of the 20 ss seeds the trip bisection, which solves operating points from the deck's
-   node set, puts the charging trip above that ratio, so the margin has no logarithm
-   (``signoff run signoff/lizbrow.toml``, extracted core). In ss seed 3 the ratio stays at 0.74
-   from 8 to 16 ms (I3 1.17 nA, I4 0.87 nA), so it is a different settled state, not a slow
-   settling. The deck keeps its operating point, and the cold start is listed in signoff/pending
-   until it is understood where MP4's missing current goes and what margin the comparisons have
-   from that state.
+Settle ratio read after a cold start
+   bench/blocks/reference_settle_tb.sp used to start its transient from an operating point solved
+   with the rail at 0 V and the node set of a live core. Started instead from the all-zero state
+   (``uic``), I4/I3 at 4 ms read 0.17 to 2.17 over the 20 seeds at ss 0 C, and 0.74 to 0.90 from
+   1 to 8 ms in seed 3, and in 10 seeds the margin had no logarithm. It was a bench artefact, not
+   a second state of the reference. In seed 3 every node voltage (VREF 0.59341 V, SETTLE, PBIAS,
+   NBIAS, the comparison nodes) agreed to six digits between the cold and the warm start, and I3
+   was 1.169 nA in both, while the cold start read I4 as 1.053 nA. Nothing else carries DC current
+   out of VREF, so I4 must equal I3. The read of I4 passes through the block's ground, which also
+   carries the charge current of the VREF MIM and the settle diodes' capacitance. Under trapezoidal
+   integration that capacitor current rang undamped after the large first steps of the cold
+   start. The same deck on Gear with reltol 1e-4 reads I4/I3 = 0.99999 from 1 ms on, from either
+   start (seed 3, ``ngspice -b`` on a copy of the signoff run folder, extracted core). The deck now
+   starts from the all-zero state on Gear with reltol 1e-4. Its ratio is 1.0000 in all 20 seeds at
+   ss and tt, and the rows hold: at ss the smallest ln margin is 1.054 (sigma 0.233) to the charging
+   trip and 1.274 (sigma 0.207) to the falling trip. At tt the figures are 1.185 (0.173) and 1.450
+   (0.157) (``signoff sim`` reference_settle, extracted core).
 
 Late release after power-up at ss (attempts)
    After any kick the core's excess current relaxes as about tau/t, with tau near 45 us at ss and
@@ -122,6 +126,21 @@ Late release after power-up at ss (attempts)
    passes 1.657 V (near the rising threshold) and about 100 us after the return from the collapse
    to 0 V (``signoff run signoff/lizbrow.toml``, clean clone, function_006 of the ss run), so the
    VREF load roughly doubled the late release. function_corners stays pending.
+
+   Analysis. At the end of the kick the core runs near 40 times its live current (VREF about
+   120 mV high, about 33 mV a factor e at 0 C), and its excess relaxes as about tau/t. RESET_N
+   waits until VREF is within about 12 mV of its final value, a current excess of about 0.44,
+   so the release comes near 2.3 tau after the kick, about 100 us with tau near 45 us. tau is the
+   slow nodes' capacitance over the transconductance of a core unit. A unit carries 0.29 nA at
+   ss 0 C and 3.8 nA at tt 27 C (I3 over its four units, ``signoff sim`` reference_settle,
+   extracted core). The kick's end cannot be moved: ended early, VREF approaches from below,
+   the unsafe side. Meeting 50 us needs tau halved. Halving the slow-node capacitance means
+   removing the VREF MIM, which the fast delay at code 0 needs (1.17 us at ss without it). Halving
+   tau by current means three to four times the core current, since the units' own gate
+   capacitance grows with them. That adds 100 to 150 nA at tt, where current_slow already reads
+   0.920 uA against 1 uA. Within the current and delay limits the row is out of reach by this
+   analysis and the five attempts above. Its best figure is the present one, about 98 us after
+   the rising threshold on power-up and 100 us after a collapse, against 50 us.
 
 Start-up locked with the kick on at fs
    At fs 27 and 70 C the reference stayed at 0.86 to 0.94 V with 133 uA and the kick on, and the

@@ -22,14 +22,19 @@ xload 0 ready 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4
 vshare share 0 0
 binject settle 0 I = {i3}*v(share)
 
+* Gear: under trapezoidal integration the capacitor currents of the branch rang undamped after a
+* start from the all-zero state, and I4 read 0.17 to 2.17 of I3 with every node voltage settled
+.options method=gear reltol=1e-4
+
+* the nodes are used by the operating points of the trip search; the transient starts at zero
 .nodeset v(nbias)=0.27 v(xbias.middle)=0.12 v(vref)=0.6 v(xstart.proven)={vdd}
 
 .control
 set num_threads=1
 save v(vdd) v(vref) v(ready) v(share) v(xstart.charging) v(xstart.holding) i(vi3) i(vi4)
 
-* power-up and 4 ms of settling, long enough at ss 0 C
-tran 1u 4m 0 2u
+* power-up from the all-zero state and 4 ms of settling, long enough at ss 0 C
+tran 1u 4m 0 2u uic
 let last = length(v(vdd)) - 1
 let i3 = abs(i(vi3)[last])
 let i4 = abs(i(vi4)[last])

@@ -68,10 +68,10 @@ The release times in the function_corners row were read from the saved waveform 
 | ramp_slow_hold and ramp_slow_release, 10 ms ramp, both speeds | at most 20 %, 50 us | 0.0028 % highest (ff), 26.2 us latest (ss) | | met |
 | delay_fast_end_codes, codes 0 and 31 | at most 1 us | 0.281 to 0.830 | ss worst | met |
 | current_slow_hot (stretch) | at most 1 uA | 2.53 | ff 70 C 1.89 V | missed, stretch |
-| settle_ready_held, settle margins and sigmas, 20 seeds at tt and ss | READY high; ln margin at least 1; sigma at most 0.25 | READY high in every seed; charging 1.115 worst, sigma 0.233; falling 1.276 worst, sigma 0.214 | ss | met, as a restart from a live state (see below) |
+| settle_ready_held, settle margins and sigmas, 20 seeds at tt and ss | READY high; ln margin at least 1; sigma at most 0.25 | READY high in every seed; charging 1.054 worst, sigma 0.233; falling 1.274 worst, sigma 0.207 | ss | met, from the all-zero state |
 | comparator_hysteresis_low and _high, 10 seeds at tt and ss | 20 to 50 mV | 26.3 to 39.5 | tt lowest, ss highest | met |
 
-The crossing corners outside CI are in doc/crossings.rst (schematic). The settle rows' deck solves its operating point with the rail at its full value, so they judge a restart from a live state; from a cold start at ss the settle ratio does not settle to 1 (settle-cold-start in signoff/pending, doc/failures.rst). `make -j8 review` was not run again after the blocks were drawn.
+The crossing corners outside CI are in doc/crossings.rst (schematic). After the blocks were drawn, `make review` was run again only for its R12 (ramp_sweep) and R16 (comparator_speed) runs at the three corners (doc/design_review.rst).
 
 ## Commands
 
