@@ -45,7 +45,8 @@ REVIEW_RUNS := \
 	R10.droop.$(TYPICAL) R10.droop.$(FAST) \
 	R11.tempco.$(TYPICAL) R11.tempco.$(SLOW) R11.tempco.$(FAST) \
 	R12.ramp_sweep.$(TYPICAL) R12.ramp_sweep.$(SLOW) R12.ramp_sweep.$(FAST) \
-	R16.comparator_speed.$(TYPICAL) R16.comparator_speed.$(SLOW) R16.comparator_speed.$(FAST)
+	R16.comparator_speed.$(TYPICAL) R16.comparator_speed.$(SLOW) R16.comparator_speed.$(FAST) \
+	R19.droop_rate.$(TYPICAL) R19.droop_rate.$(SLOW) R19.droop_rate.$(FAST)
 
 review: $(addprefix build/review/,$(addsuffix .txt,$(REVIEW_RUNS)))
 

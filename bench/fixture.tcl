@@ -220,12 +220,13 @@ proc ::fixture::rate {speed} {
 #   -extrapolate 0 keeps the single read where it only places a window or a guard band
 #   -nominal {edge volts} gives reads already made at the rate
 #   -outside mark returns above or below for a threshold outside 0.8 to 1.98 V, else that fails
+#   -step sets the simulator's largest step, by default about 0.25 mV of rail at the nominal rate
 #   -settle is 400 us, since at ss and 0 C VREF still stands 1 mV above its final value 150 us
 #   after power-up and settles with about 50 us, so shorter holds let each read see another VREF
 
 proc ::fixture::thresholds {name args} {
     set options [dict merge {-code 16 -temp 27 -speed 1 -fall {} -rise {} -scale 1.0 -settle 400e-6
-        -extrapolate 1 -nominal {} -outside fail} $args]
+        -extrapolate 1 -nominal {} -outside fail -step {}} $args]
     set scale [dict get $options -scale]
     set nominal [dict get $options -nominal]
 
@@ -323,8 +324,11 @@ proc ::fixture::read_windows {name options windows scale} {
         }
         lappend segments {hold 2e-6}
 
-        # about 0.25 mV of rail a step at the nominal rate
-        set step [expr {$speed ? 1e-6 : 10e-6}]
+        # about 0.25 mV of rail a step at the nominal rate, unless the caller sets it
+        set step [dict get $options -step]
+        if {$step eq {}} {
+            set step [expr {$speed ? 1e-6 : 10e-6}]
+        }
         set table [run $name -rail [profile $segments] -code [dict get $options -code] \
             -temp [dict get $options -temp] -speed [list 0 $speed] -step $step]
 
