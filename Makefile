@@ -5,10 +5,10 @@ FAST := ff_070C_1v89
 MAIN_BENCHES := trim untrimmed current startup psrr delay ripple ramp tempco function stop
 CORNER ?= $(TYPICAL)
 
-.PHONY: all test unit signoff bench review
+.PHONY: all test unit signoff bench review model
 
 # main benches at typical, then one table of their rows
-all:
+all: model
 	@status=0; for bench in $(MAIN_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(TYPICAL) --samples 0 || status=1; \
 	done; \
@@ -18,18 +18,26 @@ all:
 
 test: unit signoff
 
-unit:
+unit: model
 	tclsh tests/all.tcl
 
-signoff: layout
+# every ngspice run of signoff/lizbrow.toml loads the compiled model, so its benches need it
+signoff: layout model
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config; \
 	done
 
 # one bench at one corner: make bench BENCH=delay CORNER=ss_000C_1v71
-bench:
+bench: model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Verilog-A model
+model: build/model/lizbrow.osdi
+
+build/model/lizbrow.osdi: model/lizbrow.va
+	@mkdir -p build/model
+	openvaf model/lizbrow.va -o $@
 
 # design-review runs, one log each as build/review/FINDING.BENCH.CORNER.txt (make -j8 review)
 REVIEW_RUNS := \
@@ -51,11 +59,11 @@ REVIEW_RUNS := \
 review: $(addprefix build/review/,$(addsuffix .txt,$(REVIEW_RUNS)))
 
 # each run gets its own copy of the tree, since signoff sim reuses one folder a bench
-build/review/%.txt: | layout
+build/review/%.txt: | layout model
 	@mkdir -p build/review/work
 	@set -e; run=$*; finding=$${run%%.*}; rest=$${run#*.}; bench=$${rest%%.*}; corner=$${rest#*.}; \
 		copy=build/review/work/$*; rm -rf $$copy; mkdir -p $$copy; \
-		cp -r bench circuit signoff $$copy/; mkdir -p $$copy/build; cp -r build/layout $$copy/build/; \
+		cp -r bench circuit signoff $$copy/; mkdir -p $$copy/build; cp -r build/layout build/model $$copy/build/; \
 		status=0; (cd $$copy && signoff sim $(CONFIG) $$bench --corner $$corner --samples 0) > $@.part || status=$$?; \
 		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$finding $$bench $$corner: exit $$status"
 

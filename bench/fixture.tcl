@@ -62,11 +62,12 @@ proc ::fixture::end_time {points} {
 # one transient of the whole monitor
 #   options: -rail points -speed points (time, 0 or 1) -code 0..31 -temp C
 #            -stop s -step s -save {vectors} -lines {netlist lines}
+#            -model {card name}: the Verilog-A model from that parameter card in place of the transistors
 
 proc ::fixture::run {name args} {
     variable root
     variable runs
-    set options [dict merge {-speed {0 1} -code 16 -temp 27 -step 0.2e-6 -save {} -lines {}} $args]
+    set options [dict merge {-speed {0 1} -code 16 -temp 27 -step 0.2e-6 -save {} -lines {} -model {}} $args]
     foreach key {-rail} {
         if {![dict exists $options $key]} {
             error "fixture: run $name needs $key"
@@ -82,7 +83,17 @@ proc ::fixture::run {name args} {
     set directory [setting SIGNOFF_DIR]
     incr runs
     set stem [file join $directory [format %s_%03d $name $runs]]
-    set vectors [concat {v(vdd) v(reset_n) v(xdut.sense)} [dict get $options -save]]
+    set model [dict get $options -model]
+    if {$model eq {}} {
+        set vectors [concat {v(vdd) v(reset_n) v(xdut.sense)} [dict get $options -save]]
+        set top [file join $root circuit lizbrow.spice]
+        set device "Xdut vdd 0 speed trim4 trim3 trim2 trim1 trim0 reset_n lizbrow"
+    } else {
+        lassign $model card model_name
+        set vectors [concat {v(vdd) v(reset_n)} [dict get $options -save]]
+        set top $card
+        set device "Ndut vdd 0 speed trim4 trim3 trim2 trim1 trim0 reset_n $model_name"
+    }
 
     # a dead rail starts the transient from the all-zero state, since the operating point there
     # has a singular matrix and once settled with a node near 10 kV, where the xhigh_po body
@@ -98,7 +109,7 @@ proc ::fixture::run {name args} {
         "lizbrow bench $name" \
         ".include [setting SIGNOFF_HEADER]" \
         ".include [setting SIGNOFF_NETLIST]" \
-        ".include [file join $root circuit lizbrow.spice]" \
+        ".include $top" \
         ".temp [dict get $options -temp]" \
         "" \
         "* the trapezoidal rule rings the comparator's latch at the 10 us steps of slow reads, and with" \
@@ -120,7 +131,7 @@ proc ::fixture::run {name args} {
     }
     lappend deck \
         "" \
-        "Xdut vdd 0 speed trim4 trim3 trim2 trim1 trim0 reset_n lizbrow" \
+        $device \
         "" \
         "* output load" \
         "Xload reset_n 0 0 vdd vdd reset_buffered sky130_fd_sc_hd__buf_1" \
@@ -137,11 +148,28 @@ proc ::fixture::run {name args} {
         ".endc" \
         ".end"
 
+    simulate $stem $deck
+    set table [measure::read_table $stem.tbl]
+    set times [measure::column $table time]
+    if {[lindex $times end] < $stop * (1 - 1e-6)} {
+        error "fixture: $stem stopped at [lindex $times end] s of [number $stop] s"
+    }
+    if {$model eq {}} {
+        check_sense $table $stem
+    }
+    return $table
+}
+
+# one ngspice run of a deck written as STEM.sp, which writes its results beside it
+
+proc ::fixture::simulate {stem deck} {
     set handle [open $stem.sp w]
     puts $handle [join $deck \n]
     close $handle
 
-    file delete -force $stem.tbl
+    foreach old [glob -nocomplain $stem.tbl $stem.*.tbl] {
+        file delete -force $old
+    }
     set status [catch {exec ngspice -b -o $stem.log $stem.sp >@ stdout 2>@ stderr} message]
     set log [read_file $stem.log]
     if {$status} {
@@ -152,14 +180,7 @@ proc ::fixture::run {name args} {
             error "fixture: $stem.log reports a failure ($line)"
         }
     }
-
-    set table [measure::read_table $stem.tbl]
-    set times [measure::column $table time]
-    if {[lindex $times end] < $stop * (1 - 1e-6)} {
-        error "fixture: $stem stopped at [lindex $times end] s of [number $stop] s"
-    }
-    check_sense $table $stem
-    return $table
+    return $log
 }
 
 proc ::fixture::read_file {path} {
@@ -221,12 +242,13 @@ proc ::fixture::rate {speed} {
 #   -nominal {edge volts} gives reads already made at the rate
 #   -outside mark returns above or below for a threshold outside 0.8 to 1.98 V, else that fails
 #   -step sets the simulator's largest step, by default about 0.25 mV of rail at the nominal rate
+#   -model {card name} reads the Verilog-A model instead of the transistors
 #   -settle is 400 us, since at ss and 0 C VREF still stands 1 mV above its final value 150 us
 #   after power-up and settles with about 50 us, so shorter holds let each read see another VREF
 
 proc ::fixture::thresholds {name args} {
     set options [dict merge {-code 16 -temp 27 -speed 1 -fall {} -rise {} -scale 1.0 -settle 400e-6
-        -extrapolate 1 -nominal {} -outside fail -step {}} $args]
+        -extrapolate 1 -nominal {} -outside fail -step {} -model {}} $args]
     set scale [dict get $options -scale]
     set nominal [dict get $options -nominal]
 
@@ -330,7 +352,7 @@ proc ::fixture::read_windows {name options windows scale} {
             set step [expr {$speed ? 1e-6 : 10e-6}]
         }
         set table [run $name -rail [profile $segments] -code [dict get $options -code] \
-            -temp [dict get $options -temp] -speed [list 0 $speed] -step $step]
+            -temp [dict get $options -temp] -speed [list 0 $speed] -step $step -model [dict get $options -model]]
 
         set retry 0
         foreach {edge from to} $marks {
