@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide lizbrow::measure 1.0
 
 namespace eval ::measure {
-    namespace export read_table column crossings threshold miss extrapolate worst trim_search
+    namespace export read_table column crossings threshold miss extrapolate worst trim_search line_fit
 }
 
 proc ::measure::is_number {text} {
@@ -370,4 +370,46 @@ proc ::measure::trim_walk {read target start {low 0} {high 31}} {
         }
     }
     trim_result $read cache $target $code $low $high
+}
+
+# least-squares line through {x y} pairs, as a dict of slope, the y of the line at x = 0, and
+# the largest distance of a pair from the line in y
+
+proc ::measure::line_fit {pairs} {
+    if {[llength $pairs] % 2} {
+        error "measure: a line needs x and y pairs, not [llength $pairs] values"
+    }
+    set count [expr {[llength $pairs] / 2}]
+    if {$count < 2} {
+        error "measure: a line needs at least two points"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach {x y} $pairs {
+        foreach value [list $x $y] {
+            if {![is_number $value]} {
+                error "measure: '$value' is not a number"
+            }
+        }
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach {x y} $pairs {
+        set covariance [expr {$covariance + ($x - $mean_x) * ($y - $mean_y)}]
+        set variance [expr {$variance + ($x - $mean_x) ** 2}]
+    }
+    if {$variance == 0} {
+        error "measure: every point has the same x, so the line has no slope"
+    }
+    set slope [expr {$covariance / $variance}]
+    set offset [expr {$mean_y - $slope * $mean_x}]
+    set residual 0.0
+    foreach {x y} $pairs {
+        set residual [expr {max($residual, abs($y - $offset - $slope * $x))}]
+    }
+    dict create slope $slope offset $offset residual $residual
 }

@@ -394,4 +394,39 @@ test walk-reads-locally {a walk reads only the codes about its start} -body {
     lsort -integer [dict keys [dict get [measure::trim_walk above_then_inside 1.62 16] reads]]
 } -result {15 16 17}
 
+# line fit
+
+test line-exact {points on a line give its slope and offset and no residual} -body {
+    set fit [measure::line_fit {0 1.4 16 1.616 31 1.8185}]
+    list [near [dict get $fit slope] 0.0135 1e-12] [near [dict get $fit offset] 1.4 1e-12] \
+        [near [dict get $fit residual] 0.0 1e-12]
+} -result {1 1 1}
+
+test line-falling {a falling line keeps its sign} -body {
+    near [dict get [measure::line_fit {0 2.0 10 1.0}] slope] -0.1 1e-12
+} -result 1
+
+test line-residual {one point off the line sets the residual in either order} -body {
+    set forward [measure::line_fit {0 0.0 1 1.0 2 2.0 3 3.0 4 6.0}]
+    set backward [measure::line_fit {4 6.0 3 3.0 2 2.0 1 1.0 0 0.0}]
+    list [near [dict get $forward slope] 1.4 1e-12] [near [dict get $forward offset] -0.4 1e-12] \
+        [near [dict get $forward residual] 0.8 1e-12] [near [dict get $backward residual] 0.8 1e-12]
+} -result {1 1 1 1}
+
+test line-one-point {a single point fails} -body {
+    measure::line_fit {16 1.62}
+} -returnCodes error -match glob -result {*at least two points*}
+
+test line-same-x {points that share one x fail} -body {
+    measure::line_fit {16 1.62 16 1.63}
+} -returnCodes error -match glob -result {*same x*}
+
+test line-odd-count {a lone value without its pair fails} -body {
+    measure::line_fit {0 1.4 16}
+} -returnCodes error -match glob -result {*x and y pairs, not 3 values*}
+
+test line-garbled {a value that is no number fails} -body {
+    measure::line_fit {0 1.4 16 nan}
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+
 cleanupTests
