@@ -109,3 +109,37 @@ layout-plots: layout
 	@set -e; for cell in $(LAYOUT_CELLS); do \
 		klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/layout/$$cell.png -r layout/plot.py; \
 	done
+
+# datasheet curves, each run in its own copy of the tree, then the tables and plots in doc/datasheet
+# (make -j3 datasheet). A run named BENCH.CORNER.tTEMP sweeps the supply at that temperature.
+DATASHEET_SUPPLIES := 1.5,1.62,1.71,1.8,1.89,1.98
+DATASHEET_RUNS := \
+	tempco.$(SLOW) tempco.$(TYPICAL) tempco.$(FAST) \
+	delay_overdrive.$(SLOW) delay_overdrive.$(TYPICAL) \
+	trim_transfer.$(TYPICAL) waves.$(TYPICAL) \
+	$(foreach corner,$(TYPICAL) $(SLOW) $(FAST),$(foreach temp,0 27 70,current.$(corner).t$(temp)))
+
+.PHONY: datasheet datasheet-tables datasheet-plots
+
+datasheet: datasheet-tables
+	$(MAKE) datasheet-plots
+
+datasheet-tables: $(addprefix build/datasheet/,$(addsuffix .txt,$(DATASHEET_RUNS)))
+	tclsh doc/datasheet/collect.tcl build/datasheet build/review doc/datasheet $(DATASHEET_SUPPLIES)
+
+datasheet-plots:
+	gnuplot -e "folder='doc/datasheet'" doc/datasheet/plots.gp
+
+# a row missed at a datasheet condition still leaves its figures, so the exit status is only logged.
+# collect.tcl fails on any figure missing from a log.
+build/datasheet/%.txt: | layout
+	@mkdir -p build/datasheet/work
+	@set -e; run=$*; bench=$${run%%.*}; rest=$${run#*.}; corner=$${rest%%.*}; at=""; \
+		case $$rest in *.t*) at="--at temp=$${rest##*.t} --at vdd=$(DATASHEET_SUPPLIES)";; esac; \
+		copy=build/datasheet/work/$*; rm -rf $$copy build/datasheet/$*; mkdir -p $$copy build/datasheet/$*; \
+		cp -r bench circuit signoff $$copy/; mkdir -p $$copy/build; cp -r build/layout $$copy/build/; \
+		status=0; (cd $$copy && signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 $$at) > $@.part 2>&1 || status=$$?; \
+		for table in $$copy/build/signoff/lizbrow.sim.$$bench/spec/$$bench/*/*.csv; do \
+			if [ -f $$table ]; then cp $$table build/datasheet/$*/; fi; \
+		done; \
+		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$bench $$corner $$at: exit $$status"
