@@ -140,12 +140,12 @@ datasheet-plots:
 
 # a row missed at a datasheet condition still leaves its figures, so the exit status is only logged.
 # collect.tcl fails on any figure missing from a log.
-build/datasheet/%.txt: | layout
+build/datasheet/%.txt: | layout model
 	@mkdir -p build/datasheet/work
 	@set -e; run=$*; bench=$${run%%.*}; rest=$${run#*.}; corner=$${rest%%.*}; at=""; \
 		case $$rest in *.t*) at="--at temp=$${rest##*.t} --at vdd=$(DATASHEET_SUPPLIES)";; esac; \
 		copy=build/datasheet/work/$*; rm -rf $$copy build/datasheet/$*; mkdir -p $$copy build/datasheet/$*; \
-		cp -r bench circuit signoff $$copy/; mkdir -p $$copy/build; cp -r build/layout $$copy/build/; \
+		cp -r bench circuit signoff $$copy/; mkdir -p $$copy/build; cp -r build/layout build/model $$copy/build/; \
 		status=0; (cd $$copy && signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 $$at) > $@.part 2>&1 || status=$$?; \
 		for table in $$copy/build/signoff/lizbrow.sim.$$bench/spec/$$bench/*/*.csv; do \
 			if [ -f $$table ]; then cp $$table build/datasheet/$*/; fi; \
