@@ -73,6 +73,14 @@ The release times in the function_corners row were read from the saved waveform 
 
 The crossing corners outside CI are in doc/crossings.rst (schematic). After the blocks were drawn, `make review` was run again only for its R12 (ramp_sweep) and R16 (comparator_speed) runs at the three corners (doc/design_review.rst).
 
+Three planted faults are [[fault]] entries, each a patch that the sign-off applies to a copy of the project (tests/faults). Their figures come from `signoff run signoff/lizbrow.toml --only faults` on a copy of this landing.
+
+| fault | slip | caught by |
+|---|---|---|
+| kick_disabled | the start-up kick's gate tied to VSS, in the schematic and the drawn start-up | startup row at ss, 17.3 mV against 2 mV, with RESET_N held low |
+| hysteresis_ratio_inverted | the comparator's cross-load source resistors drawn and netlisted at 1.2 times the diode loads' length instead of 1/1.2 | comparator_hysteresis_low, 0.81 mV against 20 mV; on a patched copy the model bench (`signoff sim` model at tt) fits 0.19 mV fast and 0.25 mV slow of hysteresis at SENSE, against 11.5 and 12.5 mV without the fault, and an offset of 6.8 mV fast |
+| startup_gate_open (signoff/lizbrow_startup.toml) | a metal1 jumper to MP15's gate left out of the start-up layout | LVS |
+
 ## Commands
 
 | command | what it does |
