@@ -15,24 +15,6 @@ lizbrow is a power-on reset and brown-out monitor for the 1.8 V core rail of SKY
  VSS ─────────────────────────────────────────────────────────────────
 ```
 
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| VDD | supply | the watched rail, 0 to 1.98 V |
-| VSS | supply | ground |
-| SPEED | input | high: fast mode (1 us, 4 uA); low: sleep mode (50 us, under 1 uA) |
-| TRIM4..TRIM0 | input | trim code, binary; a higher code raises the threshold, code 16 is the middle |
-| RESET_N | output | low while the rail is below the threshold, high above it |
-
-## Behaviour at the pins
-
-RESET_N is held low from 0.8 V of rail up until the reference is proven. A start-up circuit pulls the core on while the rail rises, and READY, inside the monitor, comes high only once VREF has been seen at its live value. VREF always approaches its final value from above, so a reference that is still settling keeps the monitor in reset rather than releasing it early. At ss and 0 C with a 1.71 V rail this makes RESET_N release about 100 us after the rail passes the rising threshold on a fast power-up, which misses the function bench's 50 us (function_corners, in signoff/pending).
-
-A dip of the rail re-arms the start-up, so every recovery replays the power-up. The output stage also stores the rail's last level, and while the rail is more than a pfet threshold below it (a dip to under about 1 V) it holds RESET_N low, so the output does not come back with the rail at the dipped level.
-
-A change of SPEED takes effect over about 5 us. The switch that adds the fast tail current follows SPEED through a 4.6 Mohm and 200 fF filter (a time constant of about 0.9 us, from the sizes, not from a run), so the comparator's tail moves slowly and neither VREF nor the comparator's state is kicked. The fast-mode delay applies once the change is complete.
-
 ## Results
 
 The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `make layout`) and every bench of the monitor simulates their extracted netlists (devices and capacitance, no wire resistance); the divider and the Schmitt output stage are simulated from their schematics. The figures below come from the `.ci/run` of this landing on a clean clone with an empty HOME (`signoff run signoff/lizbrow.toml`, report in build/signoff/lizbrow/report.json), at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. That run ended SIGNOFF OPEN for lizbrow (function_corners and model_agreement missed, both in signoff/pending) and SIGNOFF PASS for each drawn block's configuration; it took 18.8 minutes on 8 cores and 135 CPU-minutes. Nothing is signed off until a run ends SIGNOFF PASS.
@@ -83,21 +65,49 @@ Three planted faults are [[fault]] entries, each a patch that the sign-off appli
 
 ## Commands
 
+Two commands check the project, from its root:
+
+| command | what it does |
+|---|---|
+| `make test` | builds the model and the layouts, runs the tcltest suites, then `signoff run` on each configuration in signoff/; `.ci/run` installs the Debian packages it uses and calls it |
+| `signoff run signoff/lizbrow.toml` | the sign-off of the whole monitor alone, once `make model layout` has built its inputs |
+
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+Other targets:
+
 | command | what it does |
 |---|---|
 | `make` | runs the main benches at typical and prints one table of their rows |
-| `make test` | builds the model, runs the tcltest suite of the measurement code and the model, draws the layouts, then runs `signoff run` on each configuration in signoff/ |
 | `make model` | compiles the Verilog-A model into build/model/lizbrow.osdi with OpenVAF |
 | `make bench BENCH=delay CORNER=ss_000C_1v71` | one bench at one corner |
 | `make layout` | draws the start-up, self-bias, delta-Vth and comparator blocks into build/layout with Magic |
 | `make layout-plots` | redraws doc/layout/*.png from the layouts |
 | `make -j8 review` | the design-review runs, with logs in build/review (doc/design_review.rst) |
+| `make -j6 crossings` | the skewed and crossed corners outside CI (doc/crossings.rst) |
+| `make -j3 datasheet` | the datasheet's runs, tables and plots (doc/datasheet.rst); `make datasheet-plots` redraws the plots from the committed tables |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`.
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | the watched rail, 0 to 1.98 V |
+| VSS | supply | ground |
+| SPEED | input | high: fast mode (1 us, 4 uA); low: sleep mode (50 us, under 1 uA) |
+| TRIM4..TRIM0 | input | trim code, binary; a higher code raises the threshold, code 16 is the middle |
+| RESET_N | output | low while the rail is below the threshold, high above it |
+
+## Behaviour at the pins
+
+RESET_N is held low from 0.8 V of rail up until the reference is proven. A start-up circuit pulls the core on while the rail rises, and READY, inside the monitor, comes high only once VREF has been seen at its live value. VREF always approaches its final value from above, so a reference that is still settling keeps the monitor in reset rather than releasing it early. At ss and 0 C with a 1.71 V rail this makes RESET_N release about 100 us after the rail passes the rising threshold on a fast power-up, which misses the function bench's 50 us (function_corners, in signoff/pending).
+
+A dip of the rail re-arms the start-up, so every recovery replays the power-up. The output stage also stores the rail's last level, and while the rail is more than a pfet threshold below it (a dip to under about 1 V) it holds RESET_N low, so the output does not come back with the rail at the dipped level.
+
+A change of SPEED takes effect over about 5 us. The switch that adds the fast tail current follows SPEED through a 4.6 Mohm and 200 fF filter (a time constant of about 0.9 us, from the sizes, not from a run), so the comparator's tail moves slowly and neither VREF nor the comparator's state is kicked. The fast-mode delay applies once the change is complete.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The benches also need ngspice 45, OpenVAF (`openvaf`, for the Verilog-A model that every run of signoff/lizbrow.toml loads), tclsh 8.6 with tcllib (tcltest), GNU make and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). The drawn blocks need Magic, Netgen and KLayout with the kit's set-up for each.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). The benches also need ngspice 45, OpenVAF (`openvaf`, for the Verilog-A model that every run of signoff/lizbrow.toml loads), tclsh 8.6 with tcllib (tcltest), GNU make and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). The drawn blocks need Magic, Netgen and KLayout with the kit's set-up for each.
 
 ## Layout of the repository
 
