@@ -156,5 +156,10 @@ the threshold then falls to 1.5189 V by 70 C, and there, with VREF near 0.495 V 
 1.53 V threshold, the fast-mode hysteresis falls to 6.0 mV (12.4 mV at 52.5 C) while the slow mode
 keeps 27.0 mV; the speed shift reaches 10.3 mV. The comparator alone at fs 70 C with VREF at 0.59 V
 keeps 24.4 mV fast, so the collapse comes with the lower rail and VREF that the untrimmable skew
-brings. The limits stay as they are, and the reach and the fs hysteresis are listed in
+brings. The comparator alone reproduces it: with VREF set to 0.495 V and a 1.53 V rail at fs 70 C
+(comparator_block on a copy of the deck, ``signoff sim crossings/lizbrow_crossings.toml
+comparator_block --corner fs_070C_1v80 --at vdd=1.53``, schematic) it keeps 9.2 mV fast and
+24.3 mV slow at the rail. Its operating points there put the tail at 0.90 V and the latched side's
+load node at 0.78 V with SPEED high (0.70 V low), so the conducting pair device has only 0.12 V
+across it. The larger fast-mode tail lifts that node, and the pair leaves saturation. The limits stay as they are, and the reach and the fs hysteresis are listed in
 signoff/pending (crossing-skew-reach).
