@@ -161,5 +161,5 @@ brings. The comparator alone reproduces it: with VREF set to 0.495 V and a 1.53 
 comparator_block --corner fs_070C_1v80 --at vdd=1.53``, schematic) it keeps 9.2 mV fast and
 24.3 mV slow at the rail. Its operating points there put the tail at 0.90 V and the latched side's
 load node at 0.78 V with SPEED high (0.70 V low), so the conducting pair device has only 0.12 V
-across it. The larger fast-mode tail lifts that node, and the pair leaves saturation. The limits stay as they are, and the reach and the fs hysteresis are listed in
+across it, about four thermal voltages. The larger fast-mode tail lifts that node toward the tail. The limits stay as they are, and the reach and the fs hysteresis are listed in
 signoff/pending (crossing-skew-reach).
