@@ -117,3 +117,37 @@ layout-plots: layout
 	@set -e; for cell in $(LAYOUT_CELLS); do \
 		klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/layout/$$cell.png -r layout/plot.py; \
 	done
+
+# records on the model with a short stretch on the transistors, one copy of the tree a run, each
+# collected into doc/records (make -j3 records)
+RECORD_CORNERS := $(TYPICAL) $(SLOW) $(FAST)
+record_runs = $(foreach corner,$(RECORD_CORNERS),build/records/record_$(1).$(corner).txt)
+collect = tclsh bench/record_collect.tcl $(1) build/records doc/records $(RECORD_CORNERS)
+
+.PHONY: records record-tempco record-ripple record-rate FORCE
+
+# tempco first, since its runs are the longest
+records: $(call record_runs,tempco) $(call record_runs,ripple) $(call record_runs,rate)
+	@status=0; for record in tempco ripple rate; do $(call collect,$$record) || status=1; done; exit $$status
+
+record-tempco: $(call record_runs,tempco)
+	@$(call collect,tempco)
+
+record-ripple: $(call record_runs,ripple)
+	@$(call collect,ripple)
+
+record-rate: $(call record_runs,rate)
+	@$(call collect,rate)
+
+# every record run is made again, and its tables are copied out beside its log
+build/records/%.txt: FORCE | layout model
+	@mkdir -p build/records/work
+	@set -e; run=$*; bench=$${run%%.*}; corner=$${run#*.}; \
+		copy=build/records/work/$*; rm -rf $$copy build/records/$* build/records/$*.time; mkdir -p $$copy/build build/records/$*; \
+		cp -r bench circuit signoff $$copy/; cp -r build/layout build/model $$copy/build/; \
+		status=0; (cd $$copy && /usr/bin/time -f "%e %U %S" -o $(CURDIR)/build/records/$*.time \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0) > $@.part 2>&1 || status=$$?; \
+		cp $$copy/build/signoff/lizbrow.sim.$$bench/spec/$$bench/$$corner/*.csv build/records/$*/ 2>/dev/null || true; \
+		echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; echo "$$bench $$corner: exit $$status"
+
+FORCE:

@@ -63,11 +63,13 @@ proc ::fixture::end_time {points} {
 #   options: -rail points -speed points (time, 0 or 1) -code 0..31 -temp C
 #            -stop s -step s -save {vectors} -lines {netlist lines}
 #            -model {card name}: the Verilog-A model from that parameter card in place of the transistors
+#            -reader command: reads the results table, measure::read_table unless given
 
 proc ::fixture::run {name args} {
     variable root
     variable runs
-    set options [dict merge {-speed {0 1} -code 16 -temp 27 -step 0.2e-6 -save {} -lines {} -model {}} $args]
+    set options [dict merge {-speed {0 1} -code 16 -temp 27 -step 0.2e-6 -save {} -lines {} -model {}
+        -reader measure::read_table} $args]
     foreach key {-rail} {
         if {![dict exists $options $key]} {
             error "fixture: run $name needs $key"
@@ -149,7 +151,7 @@ proc ::fixture::run {name args} {
         ".end"
 
     simulate $stem $deck
-    set table [measure::read_table $stem.tbl]
+    set table [{*}[dict get $options -reader] $stem.tbl]
     set times [measure::column $table time]
     if {[lindex $times end] < $stop * (1 - 1e-6)} {
         error "fixture: $stem stopped at [lindex $times end] s of [number $stop] s"
