@@ -212,7 +212,9 @@ the ``.ci/run`` of this landing on a clean clone, with the core blocks extracted
      - on a 5 mV/us droop the fast mode switches 8.3 mV late at ff, 11.0 mV at tt and 14.1 mV at
        ss, and the slow mode 15.7, 20.4 and 25.0 mV; at 1 mV/us the fast mode is 2.8 to 6.2 mV
        late and at 0.1 mV/us 0.4 to 2.4 mV. These are the rate term of the error budget, and the
-       datasheet carries the curve. The model's record over the same range is not run yet
+       datasheet carries the curve. The model's record over the same range (``make records``,
+       doc/records.rst) is 2.4 to 15 times less late from 1 to 10 mV/us, so the rate term is
+       not taken from the model
 
 The same reading found three smaller faults. The fast delay at codes 0 and 31 is now the row
 delay_fast_end_codes at every corner (today 0.830 us at ss, 0.281 us at ff), the trim search

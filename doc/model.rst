@@ -175,12 +175,15 @@ dead rail with ``uic``, as every bench does, or from a rail outside the band.
 Not modelled
 ------------
 
-The model releases RESET_N at the rising threshold after its pole delay. It has no start-up, so
-the transistors' wait for the reference to be proven after a power-up or a dip (READY) is absent,
-as are the output stage's dip clamp, supply ripple coupling into VREF and the comparator, noise and
-mismatch. A change of SPEED takes effect at once, where the transistors take about 5 us. The output
-node is stiff (5 kohm into the load), so the trapezoidal rule rings on it with microsecond steps.
-Simulate with ``method=gear``, as the benches do.
+The model releases RESET_N at the rising threshold after its pole delay. It has no start-up, so the
+transistors' wait for the reference to be proven after a power-up or a dip (READY) is absent, as are
+the output stage's dip clamp, supply ripple coupling into VREF and the comparator, noise and
+mismatch. The pole of each speed comes from a 108 mV step of SENSE that ends 50 mV below VREF, and
+the comparator is much slower at the few millivolts of overdrive of a slow droop, so on droops of 1
+to 10 mV/us the model switches 2.4 to 15 times less late than the transistors (doc/records.rst). A
+change of SPEED takes effect at once, where the transistors take about 5 us. The output node is
+stiff (5 kohm into the load), so the trapezoidal rule rings on it with microsecond steps. Simulate
+with ``method=gear``, as the benches do.
 
 Building and use
 ----------------
@@ -203,9 +206,11 @@ Fitting
 -------
 
 ``signoff sim signoff/lizbrow.toml model --corner CORNER --samples 0`` runs the model bench at one
-corner, and ``signoff run`` runs it at all three. Each block is simulated alone through the corner's
-models and netlist (the drawn blocks extracted, the divider and Schmitt stage as schematics), in
-eleven ngspice runs, and the supply current comes from two runs of the whole monitor:
+corner, and ``signoff run`` runs it at all three. The fit is bench/model_fit.tcl, which the model
+bench sources before its comparison, as do the record benches (doc/records.rst). Each block is
+simulated alone through the corner's models and netlist (the drawn blocks extracted, the divider and
+Schmitt stage as schematics), in eleven ngspice runs, and the supply current comes from two runs of
+the whole monitor:
 
 .. list-table::
    :header-rows: 1

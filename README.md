@@ -84,6 +84,7 @@ The crossing corners outside CI are in doc/crossings.rst (schematic). After the 
 | `make layout` | draws the start-up, self-bias, delta-Vth and comparator blocks into build/layout with Magic |
 | `make layout-plots` | redraws doc/layout/*.png from the layouts |
 | `make -j8 review` | the design-review runs, with logs in build/review (doc/design_review.rst) |
+| `make -j3 records` | the records of the model with their transistor stretches, tables in doc/records (doc/records.rst) |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
 
@@ -99,8 +100,10 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | bench/ | the sign-off benches: Tcl command benches on bench/fixture.tcl, plain ngspice decks, and block decks in bench/blocks |
 | bench/measure.tcl | threshold read on a rail ramp and the trim-code search |
 | bench/fit.tcl | least-squares polynomials and the other reductions of the model bench, and its parameter cards |
+| bench/model_fit.tcl | the model bench's fit, which writes the card and which the record benches source too |
+| bench/record.tcl | ripple and droop rails, the reader of long tables and the droop outcomes of the records |
 | model/ | the Verilog-A model of the monitor (doc/model.rst) |
-| tests/ | tcltest suites of bench/measure.tcl, bench/fit.tcl and the compiled model, with their hand-written ramps, cards and decks in tests/cases |
+| tests/ | tcltest suites of bench/measure.tcl, bench/fit.tcl, bench/record.tcl and the compiled model, with their hand-written ramps, cards and decks in tests/cases |
 | layout/ | one Magic Tcl script a drawn block, from the kit's device generators, with their shared paint, via, placement and guard-ring helpers in draw.tcl |
 | signoff/ | the locked limits, the sign-off configuration of the monitor, one configuration a drawn block, and the pending list |
-| doc/ | design review table, design failures, crossing corners, the model's reference, and plots of the layouts in doc/layout |
+| doc/ | design review table, design failures, crossing corners, the model's reference, the model's records with their tables in doc/records, and plots of the layouts in doc/layout |
