@@ -104,8 +104,8 @@ Runs
 
 Every figure in this datasheet names the run that produced it. Runs marked extracted simulate the
 start-up, self-bias, delta-Vth and comparator blocks from their drawn layouts (devices and
-capacitance, no wire resistance) and the divider and Schmitt stage from their schematics. No
-figure comes from the behavioural model, which is not written yet.
+capacitance, no wire resistance) and the divider and Schmitt stage from their schematics. Runs
+marked model come from the Verilog-A model with parameters fitted at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +129,10 @@ figure comes from the behavioural model, which is not written yet.
    * - XC
      - ``make -j6 crossings`` (doc/crossings.rst)
      - schematic
+   * - RC
+     - ``make -j3 records`` (doc/records.rst), each record with a short stretch on the
+       transistors
+     - model, and extracted for the stretches
 
 The three corners of the locked limits are tt_027C_1v80, ss_000C_1v71 (res and cap high) and
 ff_070C_1v89 (res and cap low). Rows with seeds take fixed-seed mismatch samples at the corners
@@ -585,7 +589,44 @@ The start-up, self-bias, delta-Vth and comparator blocks are drawn by the Magic 
 Behavioural model
 -----------------
 
-The behavioural model and its records are not written yet.
+model/lizbrow.va is a Verilog-A model of the whole monitor with the same pins, compiled by OpenVAF
+(``make model``). doc/model.rst gives its equations, parameters and use. It holds VREF as a cubic
+in temperature with a rail term, the divider ratio of every code, the comparator's offset and
+hysteresis as a bistable state with one pole for each speed, the supply current of each mode and
+the output stage's hold level. The model bench fits every parameter from block simulations at its
+corner and compares the falling threshold at the 27 C code with the transistors. The row
+model_agreement holds that difference within 8 mV at tt (see the results table of README.md for the
+CI figure).
+
+Pins driven outside their levels give these results in the model:
+
+* A trim pin between the rails weighs (1 + tanh((V - VDD/2) / 10 mV)) / 2, so a pin at half the
+  rail selects the mean of the two ratios that it separates, and a pin more than 30 mV from half
+  the rail reads as a full level. SPEED between the rails blends the two modes with the same weight.
+* Below the hold level (0.26 V at tt, 0.35 V at ss and 0.41 V at ff, fitted from the Schmitt stage
+  alone) RESET_N is low whatever the comparator state, and so is it at a rail at or below 0 V.
+* Above 1.98 V the equations continue unchanged, and RESET_N stays high. The transistors are not
+  characterised there.
+
+The model has no start-up, so it releases RESET_N at the rising threshold after its pole delay,
+where the transistors wait for READY after a power-up or a dip. It has no ripple coupling, noise or
+mismatch, and a SPEED change takes effect at once.
+
+The records (RC) give, from the model at the 27 C code of each corner:
+
+* Falling threshold over 0 to 70 C at every degree, both speeds: 1.6167 to 1.6373 V at tt,
+  1.6032 to 1.6401 V at ss and 1.6257 to 1.6493 V at ff, with 28.2 to 37.7 mV of hysteresis. The
+  transistors at 0, 35 and 70 C differ from the model by 1.61 mV at most.
+* 1 ms of the 60 mV, 10 MHz square ripple on a 1.75 V rail: no reset at any corner in either
+  mode, RESET_N at 98.99 % of the rail at its lowest. On the 10 us stretch the transistors hold
+  99.49 to 99.67 %.
+* 1 ms of 28 droops drawn with Tcl's ``srand(1)``, bottoms from 1.557 to 1.697 V: no false and no
+  missed reset at any corner or speed. On the first 100 us (three droops) the transistors give the
+  same reset count in five of the six cases. The sixth (ss, sleep) is a droop 10.9 mV below the
+  threshold for 1.5 us, which the record does not judge.
+* The falling threshold against droop rate: the model switches 2.4 to 15 times less late than the
+  transistors from 1 to 10 mV/us, because its single pole is fitted on a 108 mV step. The droop-rate
+  curve above, and the rate term of the threshold error, therefore come from the transistors.
 
 Tables and plots
 ----------------
