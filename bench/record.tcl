@@ -7,6 +7,17 @@ namespace eval ::record {
     variable base 1.8
 }
 
+# the corner, the model card of bench/model_fit.tcl and the 27 C code, as globals of the record
+
+proc ::record::trimmed {} {
+    upvar #0 corner corner model model found found code code card card loaded loaded
+    set corner [fixture::setting SIGNOFF_CORNER]
+    set model [list $card [dict get $loaded name]]
+    set found [fixture::trim]
+    set code [dict get $found code]
+    fixture::figure code $code
+}
+
 # wrdata table of a long run
 #   measure::read_table checks each field with a pattern and takes minutes on a million fields, so
 #   here a field only has to be a finite double

@@ -1,11 +1,7 @@
 source [file join [file dirname [info script]] model_fit.tcl]
 source [file join [file dirname [info script]] record.tcl]
 
-set corner [fixture::setting SIGNOFF_CORNER]
-set model [list $card [dict get $loaded name]]
-set found [fixture::trim]
-set code [dict get $found code]
-fixture::figure code $code
+record::trimmed
 
 # the reads of bench/droop_rate.tcl on the model, against the model's own zero-rate threshold
 #   pole_mv is the lateness of the model's single pole alone, rate times tau ln 2

@@ -1,11 +1,7 @@
 source [file join [file dirname [info script]] model_fit.tcl]
 source [file join [file dirname [info script]] record.tcl]
 
-set corner [fixture::setting SIGNOFF_CORNER]
-set model [list $card [dict get $loaded name]]
-set found [fixture::trim]
-set code [dict get $found code]
-fixture::figure code $code
+record::trimmed
 
 # droop sequence and the rules that judge it
 set seed 1
