@@ -312,8 +312,30 @@ Slow-mode chatter on very slow ramps
    bench/slow_flip.tcl (bench/diagnosis.toml, outside CI) runs one slow read under both methods.
    The circuit was not changed.
 
+Model
+-----
+
+Comparator input width
+   With the comparator's tanh input width at 0.1 mV, a trial run of the model bench at tt put the
+   model's falling threshold about 0.8 mV early at the rail. At 1 uV the trip sits on the fitted
+   offset and hysteresis, and model_agreement reads 0.057 mV at tt (``.ci/run`` of this landing).
+
+Droop-rate term
+   The model has one pole for each speed, fitted from a 108 mV step of SENSE, so on slow droops it
+   switches 2.4 to 15 times less late than the transistors from 1 to 10 mV/us (``make records``,
+   doc/records.rst). The transistors' comparator is much slower at a few millivolts of overdrive
+   (at tt the fast delay is close to 0.28 us plus 20 mV us over the overdrive from 10 to 100 mV,
+   read from DS delay_overdrive in doc/datasheet.rst). The rate term of the threshold error is therefore taken from the
+   transistors (droop_rate, R19 runs), and the model's record states the difference.
+
 Benches
 -------
+
+Names shared with the sourced fit
+   The record benches source bench/model_fit.tcl at the top level, and a first trial of
+   record_ripple at tt stopped after 2.6 minutes because it reused a variable name that the fit had
+   set. The record's names are now its own, and the full ``make -j3 records`` ran with every run at
+   exit status 0.
 
 Threshold reads lagging the ramp
    Halving the planned read rates of 1 and 0.04 mV/us still moved the typical reads by 0.9 and

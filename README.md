@@ -17,7 +17,7 @@ lizbrow is a power-on reset and brown-out monitor for the 1.8 V core rail of SKY
 
 ## Results
 
-The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `make layout`) and every bench of the monitor simulates their extracted netlists (devices and capacitance, no wire resistance); the divider and the Schmitt output stage are simulated from their schematics. The figures below come from the `.ci/run` of this landing on a clean clone with an empty HOME (`signoff run signoff/lizbrow.toml`, report in build/signoff/lizbrow/report.json), at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. That run ended SIGNOFF OPEN for lizbrow (function_corners and model_agreement missed, both in signoff/pending) and SIGNOFF PASS for each drawn block's configuration; it took 18.8 minutes on 8 cores and 135 CPU-minutes. Nothing is signed off until a run ends SIGNOFF PASS.
+The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `make layout`) and every bench of the monitor simulates their extracted netlists (devices and capacitance, no wire resistance); the divider and the Schmitt output stage are simulated from their schematics. The figures below come from the `.ci/run` of this landing on a clean clone with an empty HOME (`signoff run signoff/lizbrow.toml`, report in build/signoff/lizbrow/report.json), at the three corners of the locked limits: tt_027C_1v80, ss_000C_1v71 (res and cap high) and ff_070C_1v89 (res and cap low). Rows with seeds give the worst fixed-seed mismatch sample. That run ended SIGNOFF OPEN for lizbrow (function_corners missed, in signoff/pending) and SIGNOFF PASS for each drawn block's configuration; it took 16.8 minutes on 8 cores and 123 CPU-minutes. Nothing is signed off until a run ends SIGNOFF PASS.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `ma
 | function_typical | at least 0 % | 20.0 | tt | met |
 | function_corners | at least 0 % | -80.0 (release about 98 and 100 us after the rising threshold) | ss | missed, pending |
 | startup, VREF against a forced start | at most 2 mV | 1.30 worst | ss | met |
-| model_agreement | -8 to 8 mV | 0.057 (tt), 0.023 (ss), 0.081 (ff), from `signoff sim` of the model bench and not yet from a CI run | tt binds | met (doc/model.rst) |
+| model_agreement, model less transistors at the 27 C code | -8 to 8 mV | 0.057 | tt | met (doc/model.rst; 0.023 at ss and 0.081 at ff from `signoff sim` of the model bench) |
 | untrimmed_sigma, 20 seeds (stretch) | at most 40 mV | 34.6 | tt | met, stretch |
 | reference_rejection at 100 Hz (stretch) | at least 35 dB | 37.35 lowest | ss | met, stretch |
 
@@ -55,7 +55,7 @@ The release times in the function_corners row were read from the saved waveform 
 
 The crossing corners outside CI are in doc/crossings.rst (schematic). After the blocks were drawn, `make review` was run again only for its R12 (ramp_sweep) and R16 (comparator_speed) runs at the three corners (doc/design_review.rst).
 
-Three planted faults are [[fault]] entries, each a patch that the sign-off applies to a copy of the project (tests/faults). Their figures come from `signoff run signoff/lizbrow.toml --only faults` on a copy of this landing.
+Three planted faults are [[fault]] entries, each a patch that the sign-off applies to a copy of the project (tests/faults). Their figures come from the `.ci/run` above, whose faults check caught both circuit faults, and from signoff/lizbrow_startup.toml for the layout fault.
 
 | fault | slip | caught by |
 |---|---|---|
