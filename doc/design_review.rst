@@ -8,8 +8,9 @@ corner, nominal sample (``make -j8 review`` runs them all and keeps the logs in 
 row of ``signoff run signoff/lizbrow.toml``. Figures marked "today" come from the ``.ci/run`` of
 this landing on a clean clone (``signoff run signoff/lizbrow.toml``), with the start-up, self-bias, delta-Vth
 and comparator extracted from their layouts and the divider and Schmitt stage from their
-schematics. Every other figure comes from an earlier run on the schematic, and ``make -j8 review``
-was not run again after the blocks were drawn.
+schematics. Every other figure comes from an earlier run on the schematic, except where a row
+names a later run. Of ``make -j8 review``, only the R12, R16 and R19 runs were made again after
+the blocks were drawn.
 
 Findings
 --------
@@ -140,7 +141,7 @@ the ``.ci/run`` of this landing on a clean clone, with the core blocks extracted
      - lvt loads at W/L 4 on source resistors, a W=5 L=2 pair, and a tail held in both modes
      - comparator_block with VREF set to 0.50 and 0.68 V; crossings (doc/crossings.rst)
      - earlier, schematic, before the Widlar bias: rail hysteresis 33.3 mV fast and 35.4 mV slow
-       at fs 70 C (VREF 0.50 V). Today's crossings (schematic, ``make -j6 crossings``): every
+       at fs 70 C (VREF 0.50 V). The crossings run on the circuits of this landing (schematic, ``make -j6 crossings``, made before this landing's bench changes and recorded in doc/crossings.rst): every
        10 us power-up holds RESET_N low until its rising threshold at all ten crossings, and the
        reference starts everywhere (the fs lock-up is gone). The comparator alone keeps 24.4 to
        37.8 mV fast and 29.3 to 37.5 mV slow at VREF 0.59 V. In the whole monitor at fs 27 C
