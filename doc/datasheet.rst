@@ -553,8 +553,9 @@ Open items
      - limit
      - state
    * - function_corners
-     - at ss, 0 C and a 1.71 V rail RESET_N is released about 98 and 100 us after the rail passes
-       the rising threshold, after power-up and after a collapse to 0 V (CI)
+     - at ss and 0 C, with a rail that stops in the lower part of its operating range, RESET_N is
+       released later than 50 us after the rail passes the rising threshold: about 98 and 100 us at
+       1.71 V, after power-up and after a collapse to 0 V (CI)
      - 50 us
      - missed, in signoff/pending
    * - crossing-skew-reach
@@ -568,9 +569,12 @@ Open items
      - missed, printed only
 
 The late release at ss comes from the reference. After the kick the core relaxes over about
-45 us at ss and 0 C, and VREF must come within about 12 mV of its final value before SENSE at a
-1.71 V rail can pass it. The ramp rows pass at ss because their rail ends at 1.98 V, well above
-the overshoot. The attempts and the analysis are in doc/failures.rst.
+45 us at ss and 0 C, and RESET_N is held until VREF has come down below SENSE. At a 1.71 V rail
+SENSE lies about 12 mV above VREF's final value; the higher the rail stops, the sooner VREF falls
+below SENSE, so the late release covers a rail that stops in the lower part of the operating
+range and not 1.71 V alone. The runs behind this sheet stop the rail at 1.71 V (function bench)
+and at 1.98 V (ramp rows, which pass at ss); the rail at which the release first comes within
+50 us was not measured. The attempts and the analysis are in doc/failures.rst.
 
 Layout
 ------

@@ -30,7 +30,7 @@ The start-up, self-bias, delta-Vth and comparator blocks are drawn (layout/, `ma
 | delay_fast, 1.8 to 1.5 V step | at most 1 us | 0.290 to 0.462 | ss worst | met |
 | delay_slow, same step | at most 50 us | 1.03 to 1.78 | ss worst | met |
 | ripple, lowest RESET_N | at least 80 % | 99.49 lowest | ss | met |
-| ramp_hold and ramp_release | at most 20 %, 50 us | 0.0032 % highest (ff), 15.5 us latest (ss) | | met |
+| ramp_hold and ramp_release, 10 us and 1 ms ramps to 1.98 V | at most 20 %, 50 us | 0.0032 % highest (ff), 15.5 us latest (ss); a power-up that stops in the lower part of the operating range at ss and 0 C releases later than 50 us (function_corners) | | met |
 | current_slow, code 0 | at most 1 uA | 0.920 | tt | met, 8 % margin |
 | current_fast, code 0 | at most 4 uA | 1.501 | tt | met |
 | function_typical | at least 0 % | 20.0 | tt | met |
@@ -100,7 +100,7 @@ Other targets:
 
 ## Behaviour at the pins
 
-RESET_N is held low from 0.8 V of rail up until the reference is proven. A start-up circuit pulls the core on while the rail rises, and READY, inside the monitor, comes high only once VREF has been seen at its live value. VREF always approaches its final value from above, so a reference that is still settling keeps the monitor in reset rather than releasing it early. At ss and 0 C with a 1.71 V rail this makes RESET_N release about 100 us after the rail passes the rising threshold on a fast power-up, which misses the function bench's 50 us (function_corners, in signoff/pending).
+RESET_N is held low from 0.8 V of rail up until the reference is proven. A start-up circuit pulls the core on while the rail rises, and READY, inside the monitor, comes high only once VREF has been seen at its live value. VREF always approaches its final value from above, so a reference that is still settling keeps the monitor in reset rather than releasing it early. At ss and 0 C, with a rail that stops in the lower part of its operating range, this makes RESET_N release later than 50 us after the rail passes the rising threshold on a fast power-up (about 100 us at 1.71 V), which misses the function bench's 50 us (function_corners, in signoff/pending).
 
 A dip of the rail re-arms the start-up, so every recovery replays the power-up. The output stage also stores the rail's last level, and while the rail is more than a pfet threshold below it (a dip to under about 1 V) it holds RESET_N low, so the output does not come back with the rail at the dipped level.
 
