@@ -554,8 +554,9 @@ Open items
      - state
    * - function_corners
      - at ss and 0 C, with a rail that stops in the lower part of its operating range, RESET_N is
-       released later than 50 us after the rail passes the rising threshold: about 98 and 100 us at
-       1.71 V, after power-up and after a collapse to 0 V (CI)
+       released later than 50 us after the rail passes the rising threshold: the row reads -80 %
+       (CI); about 98 and 100 us at 1.71 V, after power-up and after a collapse to 0 V, read from
+       the saved waveform of an earlier clean-clone run of the same circuits (README.md)
      - 50 us
      - missed, in signoff/pending
    * - crossing-skew-reach
